@@ -35,5 +35,12 @@ while cycle <= 128
 end
 echo "x1_peak_v = $&x1_peak"
 echo "x2_peak_v = $&x2_peak"
+
+* what the reset left, as the comparator takes the first bit after rst falls
+let first = floor((105.65e-9 + 195.3125e-9) / 1e-9)
+let x1_reset = 1000 * x1[first]
+let x2_reset = 1000 * x2[first]
+echo "x1_reset_mv = $&x1_reset"
+echo "x2_reset_mv = $&x2_reset"
 .endc
 .end

@@ -55,17 +55,17 @@ xl2n x1n vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 .control
 set num_threads=1
 save x1p x1n
-tran 0.2n 5670n
+tran 0.2n 4030n
 let x1 = v(x1p) - v(x1n)
-* x1 held at the end of phi1, before the first and after the sixteenth integration
+* x1 held at the end of phi1, before the first and after the eighth integration
 let ta = 10n + 12.5 * 195.3125n
-let tb = 10n + 28.5 * 195.3125n
+let tb = 10n + 20.5 * 195.3125n
 let xa = -1000
 let xb = -1000
 meas tran xa find x1 at=$&ta
 meas tran xb find x1 at=$&tb
 if xa > -1000 and xb > -1000
-let offs = 1000 * (xb - xa) / 16 / 0.2
+let offs = 1000 * (xb - xa) / 8 / 0.2
 echo "offset_mv = $&offs"
 end
 .endc

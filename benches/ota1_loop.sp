@@ -1,4 +1,4 @@
-first amplifier loop gain in the phi1, phi2 and reset networks, differential and common mode
+first amplifier loop gain in the phi1, early phi1, phi2 and reset networks, differential and common mode
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -10,7 +10,7 @@ vgnd vss 0 0
 * output common-mode error) and open at every frequency of interest. The control servo
 * stops at the rails, because a control above vdd opens the reset switch onto vbcm and
 * the operating point can then latch with both outputs high.
-.subckt ota1_probe vdd vss p1 p2 r next params: vd=0 id=0 vc=0 ic=0
+.subckt ota1_probe vdd vss p1 p2 r next summer params: vd=0 id=0 vc=0 ic=0 xd=0
 
 * own references, so that no probe reaches another copy through them
 vrp vrpsrc 0 {vrefp}
@@ -29,9 +29,9 @@ izn 0 gn dc 0 ac {-id/2}
 vzc cmcn cmcg dc 0 ac {vc}
 izc 0 cmcg dc 0 ac {ic}
 lsp sump svp 1e12
-bsp svp 0 v = v(vcmi) - (v(outp) - v(outn)) / 2
+bsp svp 0 v = v(vcmi) - (v(outp) - v(outn) - xd) / 2
 lsn sumn svn 1e12
-bsn svn 0 v = v(vcmi) + (v(outp) - v(outn)) / 2
+bsn svn 0 v = v(vcmi) + (v(outp) - v(outn) - xd) / 2
 lcm cmcn svc 1e12
 bcm svc 0 v = min(v(vdd), max(0, v(vbcm) + (v(outp) + v(outn)) / 2 - v(vcm)))
 
@@ -39,9 +39,12 @@ bcm svc 0 v = min(v(vdd), max(0, v(vbcm) + (v(outp) + v(outn)) / 2 - v(vcm)))
 rtp csp vcm 1g
 rtn csn vcm 1g
 
-* summer 0.2 pf per side, and the next stage's 0.2 pf while it samples
-xc1p outp vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xc1n outn vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* summer 0.2 pf per side while the comparator's plates follow x1, and the next stage's 0.2 pf
+* while it samples
+xs1p outp summer c1p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs1n outn summer c1n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc1p c1p vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xc1n c1n vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xsnp outp next c2p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsnn outn next c2n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc2p c2p vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -55,22 +58,33 @@ rpcm pcmsrc pcm 10
 ibpark vdd ibpark 10u
 xpark vdd vss pcm pcm parkp parkn pcm pcm pcm ibpark vdd vdd vdd vdd vss vss vdd integrator1
 
-* phases held per state (dp high in phi2)
-xphi1_dv vdd vss vdd vss vss vdd ota1_probe vd=1
-xphi1_di vdd vss vdd vss vss vdd ota1_probe id=1
-xphi1_cv vdd vss vdd vss vss vdd ota1_probe vc=1
-xphi1_ci vdd vss vdd vss vss vdd ota1_probe ic=1
-xphi2_dv vdd vss vss vdd vss vss ota1_probe vd=1
-xphi2_di vdd vss vss vdd vss vss ota1_probe id=1
-xphi2_cv vdd vss vss vdd vss vss ota1_probe vc=1
-xphi2_ci vdd vss vss vdd vss vss ota1_probe ic=1
-xrst_dv vdd vss vdd vss vdd vdd ota1_probe vd=1
-xrst_di vdd vss vdd vss vdd vdd ota1_probe id=1
-xrst_cv vdd vss vdd vss vdd vdd ota1_probe vc=1
-xrst_ci vdd vss vdd vss vdd vdd ota1_probe ic=1
+* x1 held by the servos, 0 in CI; the swing run outside CI sets it to +-0.46 V
+.param xdiff=0
+
+* phases held per state (dp high in phi2): phi1 with the summer and Cs2 on, phi1 before either
+* connects, phi2 with neither (the comparator parks its plates from phi2d), and reset
+xphi1_dv vdd vss vdd vss vss vdd vdd ota1_probe vd=1 xd={xdiff}
+xphi1_di vdd vss vdd vss vss vdd vdd ota1_probe id=1 xd={xdiff}
+xphi1_cv vdd vss vdd vss vss vdd vdd ota1_probe vc=1 xd={xdiff}
+xphi1_ci vdd vss vdd vss vss vdd vdd ota1_probe ic=1 xd={xdiff}
+xphl1_dv vdd vss vdd vss vss vss vss ota1_probe vd=1 xd={xdiff}
+xphl1_di vdd vss vdd vss vss vss vss ota1_probe id=1 xd={xdiff}
+xphl1_cv vdd vss vdd vss vss vss vss ota1_probe vc=1 xd={xdiff}
+xphl1_ci vdd vss vdd vss vss vss vss ota1_probe ic=1 xd={xdiff}
+xphi2_dv vdd vss vss vdd vss vss vss ota1_probe vd=1 xd={xdiff}
+xphi2_di vdd vss vss vdd vss vss vss ota1_probe id=1 xd={xdiff}
+xphi2_cv vdd vss vss vdd vss vss vss ota1_probe vc=1 xd={xdiff}
+xphi2_ci vdd vss vss vdd vss vss vss ota1_probe ic=1 xd={xdiff}
+xrst_dv vdd vss vdd vss vdd vdd vdd ota1_probe vd=1 xd={xdiff}
+xrst_di vdd vss vdd vss vdd vdd vdd ota1_probe id=1 xd={xdiff}
+xrst_cv vdd vss vdd vss vdd vdd vdd ota1_probe vc=1 xd={xdiff}
+xrst_ci vdd vss vdd vss vdd vdd vdd ota1_probe ic=1 xd={xdiff}
 
 .control
 set num_threads=1
+op
+let held = v(xphi2_dv.outp) - v(xphi2_dv.outn)
+echo "x1_held_v = $&held"
 ac dec 40 10 3g
 let ok = 1
 let pmmin = 1000
@@ -92,6 +106,23 @@ else
 end
 if ok > 0 and dphi1_pm < pmmin
   let pmmin = dphi1_pm
+end
+* differential loop, early phi1
+let tv = -(v(xphl1_dv.sump) - v(xphl1_dv.sumn)) / (v(xphl1_dv.gp) - v(xphl1_dv.gn))
+let ti = -(i(v.xphl1_di.vzp) - i(v.xphl1_di.vzn)) / (i(v.xphl1_di.vzp) - i(v.xphl1_di.vzn) + 1)
+let tl = (tv * ti - 1) / (tv + ti + 2)
+let dphl1_db = db(tl)
+let dphl1_ph = 180 / pi * cph(tl)
+let dphl1_fc = -1
+meas ac dphl1_fc when dphl1_db=0 fall=1
+if dphl1_fc > 0
+  meas ac dphl1_phc find dphl1_ph at=dphl1_fc
+  let dphl1_pm = 180 + dphl1_phc
+else
+  let ok = 0
+end
+if ok > 0 and dphl1_pm < pmmin
+  let pmmin = dphl1_pm
 end
 * differential loop, phi2
 let tv = -(v(xphi2_dv.sump) - v(xphi2_dv.sumn)) / (v(xphi2_dv.gp) - v(xphi2_dv.gn))
@@ -126,6 +157,23 @@ else
 end
 if ok > 0 and cphi1_pm < cmmin
   let cmmin = cphi1_pm
+end
+* common-mode loop, early phi1
+let tv = -v(xphl1_cv.cmcn) / v(xphl1_cv.cmcg)
+let ti = -i(v.xphl1_ci.vzc) / (i(v.xphl1_ci.vzc) + 1)
+let tl = (tv * ti - 1) / (tv + ti + 2)
+let cphl1_db = db(tl)
+let cphl1_ph = 180 / pi * cph(tl)
+let cphl1_fc = -1
+meas ac cphl1_fc when cphl1_db=0 fall=1
+if cphl1_fc > 0
+  meas ac cphl1_phc find cphl1_ph at=cphl1_fc
+  let cphl1_pm = 180 + cphl1_phc
+else
+  let ok = 0
+end
+if ok > 0 and cphl1_pm < cmmin
+  let cmmin = cphl1_pm
 end
 * common-mode loop, phi2
 let tv = -v(xphi2_cv.cmcn) / v(xphi2_cv.cmcg)

@@ -1,4 +1,4 @@
-ota2 loop gain in the hold, integrate and reset states
+ota2 loop gain in the hold, integrate and reset states, and the hold before the summer connects
 
 vdd vdd 0 {vdd}
 vcms vcms 0 {vcm}
@@ -37,11 +37,10 @@ bsv1 sv1 0 v = v(ib1) + 0.5*(v(outp1)+v(outn1)) - v(vcm)
 rsv1 sv1 cc1 1g
 
 * integrate (phi2), cs2 on the virtual ground
+* the comparator parks its plates at vcm from phi2d, so the summer does not load x2 here
 ib2 vdd ib2 10u
 xota2 vdd 0 xn2 xp2 outp2 outn2 ib2 cx2 ota2
 xnet2 vdd 0 vcm vcm outp2 outn2 vcm ib2 0 0 vdd vdd 0 gp2 gn2 cc2 int2_network
-xlp2 outp2 vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ summer c2
-xln2 outn2 vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 vzp2 xp2 gp2 dc 0 ac 0
 vzn2 xn2 gn2 dc 0 ac 0 180
 gip2 0 xp2 dinj 0 0.5
@@ -68,11 +67,27 @@ gic3 0 cx3 cinj 0 1
 bsv3 sv3 0 v = v(ib3) + 0.5*(v(outp3)+v(outn3)) - v(vcm)
 rsv3 sv3 cc3 1g
 
+* hold early in phi1, before the comparator connects its plates, the lightest load
+ib4 vdd ib4 10u
+xota4 vdd 0 xn4 xp4 outp4 outn4 ib4 cx4 ota2
+xnet4 vdd 0 vcm vcm outp4 outn4 vcm ib4 vdd vdd 0 0 0 gp4 gn4 cc4 int2_network
+vzp4 xp4 gp4 dc 0 ac 0
+vzn4 xn4 gn4 dc 0 ac 0 180
+gip4 0 xp4 dinj 0 0.5
+gin4 0 xn4 dinj 0 -0.5
+vzc4 cx4 cc4 dc 0 ac 0
+gic4 0 cx4 cinj 0 1
+rfp4 outp4 gp4 1g
+rfn4 outn4 gn4 1g
+bsv4 sv4 0 v = v(ib4) + 0.5*(v(outp4)+v(outn4)) - v(vcm)
+rsv4 sv4 cc4 1g
+
 .control
 set num_threads=1
 save v(xp1) v(xn1) v(gp1) v(gn1) v(cx1) v(cc1) i(vzp1) i(vzn1) i(vzc1) v(outp1) v(outn1)
 save v(xp2) v(xn2) v(gp2) v(gn2) v(cx2) v(cc2) i(vzp2) i(vzn2) i(vzc2) v(outp2) v(outn2)
 save v(xp3) v(xn3) v(gp3) v(gn3) v(cx3) v(cc3) i(vzp3) i(vzn3) i(vzc3) v(outp3) v(outn3)
+save v(xp4) v(xn4) v(gp4) v(gn4) v(cx4) v(cc4) i(vzp4) i(vzn4) i(vzc4) v(outp4) v(outn4)
 
 * differential voltage injection
 alter @vzp1[acmag]=0.5
@@ -81,6 +96,8 @@ alter @vzp2[acmag]=0.5
 alter @vzn2[acmag]=0.5
 alter @vzp3[acmag]=0.5
 alter @vzn3[acmag]=0.5
+alter @vzp4[acmag]=0.5
+alter @vzn4[acmag]=0.5
 ac dec 20 10 10g
 
 * differential current injection
@@ -90,6 +107,8 @@ alter @vzp2[acmag]=0
 alter @vzn2[acmag]=0
 alter @vzp3[acmag]=0
 alter @vzn3[acmag]=0
+alter @vzp4[acmag]=0
+alter @vzn4[acmag]=0
 alter @vdinj[acmag]=1
 ac dec 20 10 10g
 
@@ -98,12 +117,14 @@ alter @vdinj[acmag]=0
 alter @vzc1[acmag]=1
 alter @vzc2[acmag]=1
 alter @vzc3[acmag]=1
+alter @vzc4[acmag]=1
 ac dec 20 10 10g
 
 * common-mode current injection
 alter @vzc1[acmag]=0
 alter @vzc2[acmag]=0
 alter @vzc3[acmag]=0
+alter @vzc4[acmag]=0
 alter @vcinj[acmag]=1
 ac dec 20 10 10g
 
@@ -114,7 +135,7 @@ let n = length(fr)
 let pmin = 1e9
 let cmin = 1e9
 let okcount = 0
-foreach k 1 2 3
+foreach k 1 2 3 4
   let tv = -(ac1.v(gp$k) - ac1.v(gn$k)) / (ac1.v(xp$k) - ac1.v(xn$k))
   let iy = ac2.i(vzp$k) - ac2.i(vzn$k)
   let ti = iy / (1 - iy)
@@ -187,7 +208,7 @@ while i < n - 1
   let i = i + 1
 end
 
-if okcount = 3
+if okcount = 4
   echo "pm_deg = $&pmin"
   echo "cm_pm_deg = $&cmin"
 end

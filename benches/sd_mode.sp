@@ -1,4 +1,4 @@
-sigma-delta mode, whole circuit, 520 cycles at -0.25 V differential
+sigma-delta mode, whole circuit, 392 cycles at -0.25 V differential
 .param vin=-0.25 mode=0
 .include $ROOT/cells/modulator.spice
 .include $ROOT/benches/whole_circuit.inc
@@ -6,10 +6,12 @@ sigma-delta mode, whole circuit, 520 cycles at -0.25 V differential
 .control
 set num_threads=1
 save input_ref vdd vsupply#branch
-tran 1n 101.6u 0 5n
+* the third sinc3 word, at cycle 384, is the first whose whole response lies after power-up; in a
+* 520-cycle run at tt it read -250.070 mV against -250.018 mV for the fourth
+tran 1n 76.6u 0 5n
 meas tran input_v find v(input_ref) at=1n
 * last 256 cycles
-meas tran supply_a avg i(vsupply) from=51.5725u to=101.5725u
+meas tran supply_a avg i(vsupply) from=26.5725u to=76.5725u
 meas tran vdd_v find v(vdd) at=1n
 let power = -supply_a * vdd_v * 1000
 echo "power_mw = $&power"

@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan was reviewed twice before design work against the specification alone, by working concrete
-cases through it, and the changes made while building the first circuit were reviewed the same way.
-The first review checked each case against the ideal loop. The second worked its cases by hand, and each
-was then covered by the run named. The third read the changed plan and the cells and ran its own short
-decks on the schematic. The table keeps each case, its severity, the fix and the run that covers it. No limit of the
-specification was eased by any fix.
+The plan was reviewed twice before design work, each time against the specification alone by working
+concrete cases through it. The first review checked each case against the ideal loop. The second worked
+its cases by hand, and each was then covered by the run named. The changes made while building the
+first circuit were reviewed the same way in two rounds, which read the changed plan and the cells and
+ran their own short decks on the schematic. The first circuit as landed was then read and run once
+more at ff_cold. Each table keeps the case, its severity, the fix and the run that covers it. No limit
+of the specification was eased by any fix.
 
 First review
 ------------
@@ -153,14 +154,17 @@ second review of the input pair.
        nodes to vcm plus that error (0.933 V at ss_cold) and cuts OTA2's tail headroom from 0.22 to
        0.19 V. After every rst the common mode drifts for 10 to 20 cycles.
      - minor
-     - Close the integrator1 common-mode miss (int1_cm_startup, listed as pending).
-     - int1_cm_startup
+     - The tail and top-source bias copies now run at their devices' own vds and the refresh switches
+       are low-Vt, so the output common mode ends within 2.5 mV of vcm at every corner.
+     - int1_cm_startup, met at every corner
    * - C3
-     - OTA1's loaded DC gain is 59.3 dB at ss_hot and 56.9 dB at ff, 125 C and 1.62 V, against the
-       plan's 60 dB. By the plan's own scaling the cost is near 0.04 LSB at 512 cycles.
+     - The first cut of OTA1 had a loaded DC gain of 59.3 dB at ss_hot and 56.9 dB at ff, 125 C and
+       1.62 V, against the plan's 60 dB. By the plan's own scaling the cost is near 0.04 LSB at 512
+       cycles.
      - minor
-     - None yet. The gain is printed by ota1_loop at every corner, and the model will carry the
-       corner's gain into inc512_inl.
+     - The OTA redesigned for offset gives 74.4 dB at ss_hot (ota1_loop) and 72.9 dB at ff, 125 C and
+       1.62 V (``make crossings``), both on the schematic. The gain is printed by ota1_loop at every
+       corner, and the model will carry the corner's gain into inc512_inl.
      - ota1_loop (dc_gain_db), inc512_inl once the model is built
    * - D1
      - The top sources fell from 80 to 60 uA, so the rising output slews at about 22 V/us at ss_hot
