@@ -3,7 +3,7 @@ CONFIG := signoff/alster.toml
 CORNER ?= tt
 BENCHES := int1_settle ota1_loop ota2_loop startup int1_offset clockgen comparator bootswitch incremental sd_mode
 
-.PHONY: all rtl logic test convert signoff $(BENCHES) incremental-full-scale crossings clean
+.PHONY: all rtl logic test convert signoff $(BENCHES) incremental-full-scale crossings loop-at-swing clean
 
 all: rtl
 
@@ -36,7 +36,7 @@ $(BENCHES): rtl
 # a signoff sim kept in doc/runs/NAME.txt under a line naming its target: name, what, sim arguments
 define record
 	mkdir -p doc/runs
-	{ echo "made by make $@: signoff sim of $(2) on the schematic"; \
+	{ echo "made by make $@: signoff sim of $(2)"; \
 	  $(SIGNOFF) sim $(3) | grep -v 'Reference value'; } | tee doc/runs/$(1).txt
 endef
 
@@ -51,6 +51,13 @@ crossings: rtl
 	$(call record,crossings,each block's shortest bench,\
 		tests/cases/crossings.toml clockgen comparator bootswitch ota1_loop ota2_loop int1_settle startup \
 		--corner $(CROSSINGS) --out build/signoff/crossings)
+
+# first OTA loop with x1 held at its swing, every corner, outside CI
+ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold
+SWING := xdiff=0.46,-0.46
+loop-at-swing: rtl
+	$(call record,ota1_loop_at_swing,the first OTA loop with x1 held at +-0.46 V,\
+		$(CONFIG) ota1_loop --corner $(ALL_CORNERS) --at $(SWING) --out build/signoff/loop_at_swing)
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
