@@ -3,7 +3,7 @@ CONFIG := signoff/alster.toml
 CORNER ?= tt
 BENCHES := int1_settle ota1_loop ota2_loop startup int1_offset clockgen comparator bootswitch incremental sd_mode
 
-.PHONY: all rtl logic test convert signoff $(BENCHES) incremental-full-scale crossings loop-at-swing clean
+.PHONY: all rtl logic test convert signoff $(BENCHES) incremental-full-scale crossings loop-at-swing layout plots-layout clean
 
 all: rtl
 
@@ -58,6 +58,17 @@ SWING := xdiff=0.46,-0.46
 loop-at-swing: rtl
 	$(call record,ota1_loop_at_swing,the first OTA loop with x1 held at +-0.46 V,\
 		$(CONFIG) ota1_loop --corner $(ALL_CORNERS) --at $(SWING) --out build/signoff/loop_at_swing)
+
+# first integrator drawn from the kit's device generators, and its picture for the datasheet
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -f build/gds/integrator1.gds
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl < /dev/null > build/gds/integrator1.log
+	@test -s build/gds/integrator1.gds || { grep -i "error\|clash" build/gds/integrator1.log; exit 1; }
+
+plots-layout: layout
+	$(PYTHON_EXE) doc/plots/layout_png.py build/gds/integrator1.gds doc/plots/integrator1_layout.png
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)

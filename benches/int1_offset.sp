@@ -38,7 +38,8 @@ rrst rstsrc rst 50
 * zero differential input through 100 ohm per side and kit sampling switches
 rinp vcm vinp 100
 rinn vcm vinn 100
-xphi1db vdd vss phi1d phi1db int1_inv
+xphi1dbn phi1db phi1d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xphi1dbp phi1db phi1d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsnp vinp phi1d csp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.175 pd=11.16 ps=16.74
 xspp vinp phi1db csp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xsnn vinn phi1d csn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.175 pd=11.16 ps=16.74

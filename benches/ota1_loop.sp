@@ -51,12 +51,10 @@ xc2p c2p vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xc2n c2n vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 .ends ota1_probe
 
-* a parked integrator1, all switches closed and outputs held at vcm, so that the cell file
-* with ota1 and int1_network is part of the netlist
-vpcm pcmsrc 0 {vcm}
-rpcm pcmsrc pcm 10
-ibpark vdd ibpark 10u
-xpark vdd vss pcm pcm parkp parkn pcm pcm pcm ibpark vdd vdd vdd vdd vss vss vdd integrator1
+* the amplifier and its network from the schematic, since the probes sit inside the cell; the
+* drawn integrator1 is judged by int1_settle and the whole-circuit benches
+.include $ROOT/cells/ota1.spice
+.include $ROOT/cells/int1_network.spice
 
 * x1 held by the servos, 0 in CI; the swing run outside CI sets it to +-0.46 V
 .param xdiff=0
