@@ -3,7 +3,7 @@ CONFIG := signoff/alster.toml
 CORNER ?= tt
 BENCHES := int1_settle ota1_loop ota2_loop startup int1_offset clockgen comparator bootswitch incremental sd_mode
 
-.PHONY: all rtl logic test convert signoff $(BENCHES) incremental-full-scale crossings loop-at-swing layout plots-layout clean
+.PHONY: all rtl logic test convert signoff $(BENCHES) incremental-full-scale crossings loop-at-swing layout extract plots-layout clean
 
 all: rtl
 
@@ -66,6 +66,11 @@ layout:
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl < /dev/null > build/gds/integrator1.log
 	@test -s build/gds/integrator1.gds || { grep -i "error\|clash" build/gds/integrator1.log; exit 1; }
+
+# extracted integrator1 with its fingers merged, which every bench simulates
+extract: layout
+	$(SIGNOFF) extract signoff/integrator1.toml integrator1
+	python3 layout/merge_fingers.py build/extracted/integrator1.spice build/extracted/integrator1_merged.spice
 
 plots-layout: layout
 	$(PYTHON_EXE) doc/plots/layout_png.py build/gds/integrator1.gds doc/plots/integrator1_layout.png
