@@ -68,6 +68,13 @@ if tstep > 0 and tend > tstep
   let err = 100 * abs(x85 - xfinal) / abs(step)
   echo "error_pct = $&err"
   echo "step_v = $&step"
+  * overshoot past the final value, a check that the drawn amplifier keeps its margin
+  let xpeak = -1
+  meas tran xpeak max x1 from=$&tstep to=$&tfin
+  if xpeak > -1
+    let over = 100 * max(0, (xpeak - xfinal) / step)
+    echo "overshoot_pct = $&over"
+  end
 end
 .endc
 .end
