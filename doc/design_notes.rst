@@ -26,7 +26,8 @@ Follower gate kicked by a long-channel stage
 Gap feedback kicking phi1d
    The NOR kicks its feedback input about 0.27 V below vss, and a long-channel first feedback stage
    passed the kick back onto phi1d. The first stage is now a small short inverter and the second is
-   2 um long. The internal node still swings 0.27 V below vss, which no row checks.
+   2 um long. The feedback nodes fb1 and fb2 themselves still swing from -0.62 to +2.57 V at ff_cold
+   (clockgen bench with extra node saves), which no row checks yet.
 
 Comparator
 ----------
@@ -164,6 +165,36 @@ Loop bench latched
    switch opened onto the bias node and shut off the NMOS cascodes. That gave a second DC solution with
    both outputs at vdd, which the solver found. The bench servo is now clamped to the rails. The real
    control node is coupled only through capacitors.
+
+Loop benches lighter than operation
+   The loop benches kept the summer's 0.2 pF on the first integrator's outputs in phi2 and had no
+   state for early phi1, when neither the summer nor Cs2 is connected. With that state added and the
+   summer dropped from phi2 the first OTA's differential margin is 63.9 deg at ss_cold and the second
+   OTA's common-mode margin 70.8 deg at tt (schematic), against 67.5 and 81.7 deg before.
+
+First integrator layout
+-----------------------
+
+Via on the capacitor plate
+   Magic refuses a via4 on a MIM top plate, because it overlaps the cap contact across the
+   hierarchy. Each unit has a metal4 tab into the gap above it, where the via4 to its metal5 strap sits.
+
+Common-mode sense strap over one side
+   In the first array the sense strap crossed six Ci1 units of the p side only, which put 32 fF from
+   cmc onto sumn alone. The sense and refresh units now sit in the top row of one side and the bottom
+   row of the other, and no CMFB strap crosses a Ci1 unit.
+
+Small contacts and gate notches
+   Unused gate contacts of short devices fell under the metal1 minimum area, and gate bars left
+   notches beside their pins. Unused contacts are grown by 60 nm and gate bars cover the full contact
+   height.
+
+Extracted cell too slow for the whole circuit
+   Magic extracts every finger of a generated device as a device of its own, 357 MOS in all, and the
+   extracted integrator1 ran four times slower than its schematic alone. Merging parallel fingers
+   (layout/merge_fingers.py, 92 MOS) brought the offset bench back to 19 s at tt against 18 s on the
+   schematic, but the whole-circuit incremental run still took 4.3 times the schematic's time over its
+   first 2 us at tt. The whole-circuit benches stay on the schematic until the cause is found.
 
 Second integrator
 -----------------

@@ -194,3 +194,65 @@ second review of the input pair.
      - minor
      - None. The supply power row covers the total.
      - supply_power
+
+Review of the first circuit
+---------------------------
+
+The landed cells, benches, configuration, pending list and design documents were read as a designer
+would, and the clockgen, comparator and bootswitch benches were run at ff_cold with extra node saves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C10
+     - At ff_cold, clockgen's fb1 and fb2 swing from -0.62 to +2.57 V on every edge (2.60 V across
+       xpf22, 2.57 V on the gates of xnor1b and xnor2b), and comparator nodes i2, dl2, da and db reach
+       2.28 V. Small nodes driven by long-channel stages take the next stage's Miller kick.
+     - serious
+     - Not in this revision. Both cells are to be mended and bounded to 0.1 V past either rail at
+       every corner and at both ends of supply and temperature.
+     - open, signoff/pending (clock_excursion)
+   * - C11
+     - At bootstrapped-switch turn-off the bottom-plate pull-down conducts while the device from vin is
+       still on, so the input dips 61 to 91 mV and about 0.9 mA flows through the 100 ohm source. phi1d
+       falls only 0.92 ns before phi2 rises.
+     - serious
+     - Not in this revision. The pull-down is to be gated after the switch gate has fallen, with rows
+       for the phi1d-to-phi2 time and the gate off before phi2.
+     - open, signoff/pending (bootswitch_turnoff)
+   * - C12
+     - reset_preset_x1 and reset_preset_x2 read back the deck's .ic at 1 ns and cannot fail from the
+       circuit.
+     - moderate
+     - The incremental bench also prints x1 and x2 as the comparator takes the first bit after rst
+       falls, bounded to 5 mV. The preset rows stay.
+     - reset_residue_x1, reset_residue_x2 (0.013 and -0.0003 mV at tt, schematic)
+   * - C13
+     - The bootstrapped switch's isolated p-wells (bodies on bot and lo) and its boosted PMOS well have
+       no junction model.
+     - moderate
+     - Not in this revision.
+     - open, signoff/pending (bootswitch_wells)
+   * - C14
+     - The OTA loop benches loaded the outputs more than operation does (the summer on in phi2, early
+       phi1 with nothing connected), which could hide a lower margin.
+     - moderate
+     - Both loop benches add an early-phi1 state with neither the summer nor Cs2, and drop the summer
+       from phi2. The first OTA's margin falls from 67.5 to 63.9 deg (ss_cold) and the second OTA's
+       common-mode margin from 81.7 to 70.8 deg (tt), both on the schematic. A run with x1 held at
+       +-0.46 V gave 66.3 deg at worst.
+     - int1_loop_pm, int1_cmfb_pm, int2_loop_pm, int2_cmfb_pm, ``make loop-at-swing``
+       (doc/runs/ota1_loop_at_swing.txt)
+   * - C15
+     - Pending and review entries drifted from the files (a three-attempt claim while a next step was
+       named, the layout row omitting two schematic-only rows, two stale review entries, the opening
+       counting two reviews).
+     - moderate
+     - Every pending row and review entry was rewritten against the files of this revision.
+     - signoff/pending, this document
