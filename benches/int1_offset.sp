@@ -53,7 +53,7 @@ xl1n x1n vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xl2p x1p vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xl2n x1n vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* KLU runs the extracted cell three times faster; the offset at tt moved by 1.4 uV
+* KLU ran the extracted cell three times faster, and moved its offset at tt by 1.4 uV
 .option klu
 
 .control

@@ -52,7 +52,7 @@ xc2n c2n vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 .ends ota1_probe
 
 * the amplifier and its network from the schematic, since the probes sit inside the cell; the
-* drawn integrator1 is judged by int1_settle and the whole-circuit benches
+* drawn integrator1 is judged in signoff/integrator1.toml
 .include $ROOT/cells/ota1.spice
 .include $ROOT/cells/int1_network.spice
 

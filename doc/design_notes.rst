@@ -192,8 +192,8 @@ Small contacts and gate notches
 Extracted cell too slow for the whole circuit
    Magic extracts every finger of a generated device as a device of its own, 357 MOS in all, and the
    extracted integrator1 ran four times slower than its schematic alone. Merging parallel fingers
-   (layout/merge_fingers.py, 92 MOS) brought the offset bench back to 19 s at tt against 18 s on the
-   schematic, but the whole-circuit incremental run still took 4.3 times the schematic's time over its
+   (layout/merge_fingers.py, 92 MOS) and KLU brought the offset bench back to 19 s at tt against 18 s
+   on the schematic without KLU, but the whole-circuit incremental run still took 4.3 times the schematic's time over its
    first 2 us at tt. The whole-circuit benches stay on the schematic until the cause is found.
 
 Second integrator
