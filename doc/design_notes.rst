@@ -194,7 +194,7 @@ Extracted cell too slow for the whole circuit
    extracted integrator1 ran four times slower than its schematic alone. Merging parallel fingers
    (layout/merge_fingers.py, 92 MOS) and KLU brought the offset bench back to 19 s at tt against 18 s
    on the schematic without KLU, but the whole-circuit incremental run still took 4.3 times the schematic's time over its
-   first 2 us at tt. The whole-circuit benches stay on the schematic until the cause is found.
+   first 2 us at tt (both runs with a bootstrapped switch then being reworked). The whole-circuit benches stay on the schematic until the cause is found.
 
 Second integrator
 -----------------

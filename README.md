@@ -170,15 +170,17 @@ On a fresh machine these two commands do all the set-up:
     make convert     # one incremental conversion at +0.4 V on transistors at tt, prints the result
     make test        # installs the Python packages and passes the unit tests
 
-`make layout` draws integrator1, `make extract` extracts it, `make BENCH` runs one bench at the typical corner (`CORNER=ss_cold` for another), `make logic` the
-decimator's self-checking bench, `make signoff` the whole sign-off as CI runs it, and
-`make incremental-full-scale` a conversion at +0.95 V, outside CI.
+`make layout` draws integrator1, `make extract` extracts it, `make BENCH` runs one bench at the typical
+corner (`CORNER=ss_cold` for another), `make logic` the decimator's self-checking bench, `make signoff`
+the whole sign-off as CI runs it, and `make incremental-full-scale` a conversion at +0.95 V, outside
+CI.
 
 ## Run time
 
-The whole `.ci/run` in a fresh clone with an empty HOME took 32 min of wall time and 126 min of CPU
-time on an 8-core machine of this project, while other simulations shared the machine. The
-sigma-delta run (392 cycles) was the longest single job. On a 2-core machine it should take about
-65 min, within the 120 min that CI allows; that figure is an estimate from the CPU time and was not
+The whole `.ci/run` in a fresh clone with an empty HOME took 28 min of wall time and 118 min of CPU
+time (117 min user, 1 min system, as `.ci/run` prints them) on an 8-core machine of this project.
+The sigma-delta run (392 cycles) was the longest single job. On a 2-core machine it should take about
+60 min, within the 120 min that CI allows; that figure is an estimate from the CPU time and was not
 measured. With the extracted integrator1 in the whole-circuit benches the first 2 us of the
-incremental run took 525 s against 122 s on the schematic, which would take CI far past its CPU time.
+incremental run at tt took 525 s against 122 s on the schematic (both with a bootstrapped switch then
+being reworked, not the one in this revision), which would take CI far past its CPU time.
