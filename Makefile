@@ -67,8 +67,7 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl < /dev/null > build/gds/integrator1.log
 	@test -s build/gds/integrator1.gds || { grep -i "error\|clash" build/gds/integrator1.log; exit 1; }
 
-# extracted integrator1 with its fingers merged, for simulating the drawn cell by hand; no
-# configuration uses it yet (signoff/pending, integrator1_extracted)
+# extracted integrator1 with its fingers merged, which signoff/alster.toml simulates
 extract: layout
 	$(SIGNOFF) extract signoff/integrator1.toml integrator1
 	python3 layout/merge_fingers.py build/extracted/integrator1.spice build/extracted/integrator1_merged.spice

@@ -78,17 +78,19 @@ xmstpn csn phi2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as
 .control
 set num_threads=1
 save phi1 phi1d phi1db vdd vss inp inn csp csn
-save xswp.gate xswp.top xswp.bot xswp.ctl xswp.lo xswp.lm
-save xswn.gate xswn.top xswn.bot xswn.ctl xswn.lo xswn.lm
+save phi2 phi2d inps inns
+save xswp.gate xswp.top xswp.bot xswp.ctl xswp.lo xswp.lm xswp.gs xswp.gx xswp.gy xswp.gm xswp.gn xswp.gb
+save xswn.gate xswn.top xswn.bot xswn.ctl xswn.lo xswn.lm xswn.gs xswn.gx xswn.gy xswn.gm xswn.gn xswn.gb
 tran 20p 1100n
 
-* stress, every terminal pair of every mos in the cell, both instances
-* xms gate-vin gate-vout vin-vout gate-bot, xmbin gate-vin gate-bot vin-bot
-* xmb0 phib-bot phib-vss bot-vss, xmt gate-top gate-vdd top-vdd
-* xmtg and xmc3 ctl-gate ctl-top gate-top, xmc1 gate-ctl gate-bot ctl-bot
-* xmc2 phi-ctl phi-bot ctl-bot phi-vss, xnlc vdd-lo vdd-lm lo-lm (its vdd-vss is vdd itself)
-* xnlo phib-lm phib-vss lm-vss, xplo and xclp phib-lo phib-vdd lo-vdd, xmg vdd-gate vdd-lo gate-lo
-* dummies xdc phib-ctl ctl-vss, xdl phi-lm, xdb as xmc2
+* a transient that stops early prints no figure
+let ran = 0
+if time[length(time) - 1] > 1.0999e-6
+  let ran = 1
+end
+
+* stress, every terminal pair of every mos in the cell, both instances, rail to rail left out
+* the well junctions are not in the list, their limit is the junction breakdown, not 1.98 v
 set ins = ( xswp xswn )
 set vis = ( inp inn )
 set vos = ( csp csn )
@@ -99,16 +101,22 @@ foreach i $ins
   let j = j + 1
   set vi = $vis[$&j]
   set vo = $vos[$&j]
-  set pa = ( $pa {$i}.gate {$i}.gate $vi {$i}.gate $vi phi1db phi1db {$i}.bot {$i}.gate {$i}.gate {$i}.top )
-  set pb = ( $pb $vi $vo $vo {$i}.bot {$i}.bot {$i}.bot vss vss {$i}.top vdd vdd )
-  set pa = ( $pa {$i}.ctl {$i}.ctl {$i}.ctl phi1d phi1d phi1d vdd {$i}.lo {$i}.lm phi1db phi1db {$i}.lo phi1db {$i}.gate )
-  set pb = ( $pb {$i}.gate {$i}.top {$i}.bot {$i}.ctl {$i}.bot vss {$i}.lm {$i}.lm vss {$i}.lm vdd vdd {$i}.lo {$i}.lo )
-  set pa = ( $pa phi1db {$i}.ctl phi1d )
-  set pb = ( $pb {$i}.ctl vss {$i}.lm )
+  set pa = ( $pa {$i}.gate $vi {$i}.bot {$i}.gate {$i}.bot {$i}.bot {$i}.bot {$i}.bot {$i}.gb {$i}.gate {$i}.gate {$i}.gs )
+  set pb = ( $pb $vi $vo $vi $vo {$i}.gate $vo {$i}.gb vss vss vdd {$i}.gs vdd )
+  set pa = ( $pa {$i}.gx {$i}.gx phi1d {$i}.gs {$i}.gs {$i}.gm {$i}.gm phi1d {$i}.gm {$i}.gx {$i}.gm {$i}.gx )
+  set pb = ( $pb phi1d vss vss {$i}.gx vss phi1d vdd vdd {$i}.gx vdd {$i}.gs {$i}.gy )
+  set pa = ( $pa {$i}.gy {$i}.gy {$i}.gb {$i}.gb {$i}.gn {$i}.gn {$i}.gb {$i}.gb {$i}.gn {$i}.gate {$i}.top {$i}.ctl )
+  set pb = ( $pb vss vdd {$i}.gy phi1d {$i}.gy vdd {$i}.gn vdd phi1d {$i}.top vdd {$i}.gate )
+  set pa = ( $pa {$i}.ctl {$i}.bot {$i}.ctl {$i}.ctl {$i}.bot {$i}.lo {$i}.lm {$i}.lo {$i}.lm {$i}.lm {$i}.lm phi1db )
+  set pb = ( $pb {$i}.top {$i}.ctl phi1d vss phi1d vdd {$i}.lo vss vdd vss phi1db vss )
+  set pa = ( $pa {$i}.lo phi1db {$i}.gate {$i}.ctl {$i}.lm )
+  set pb = ( $pb phi1db vdd {$i}.lo phi1db phi1d )
+  set pa = ( $pa {$i}.gx {$i}.gy {$i}.lo {$i}.gy {$i}.gs )
+  set pb = ( $pb {$i}.gb {$i}.gs phi1d phi1d phi1d )
 end
 let k = 0
 let stress = 0
-let lost = 0
+let lost = 1 - ran
 foreach a $pa
   let k = k + 1
   set b = $pb[$&k]
@@ -136,7 +144,7 @@ let vf = 0.5 * v(vdd)[0]
 let dp = v(csp) - v(inp)
 let dn = v(csn) - v(inn)
 let err = 0
-let failed = 0
+let failed = 1 - ran
 let n = 1
 while n < 6
   let n = n + 1
@@ -152,6 +160,65 @@ end
 if failed = 0
   let settle_error = 1e3 * err
   echo "settle_error_mv = $&settle_error"
+end
+
+* turn-off, every sample but the first, both sides
+* turnoff_ns, phi1d falling to phi2 rising at their 50 % points
+* gate_off_v, gate less the lower of vin and vout as phi2 begins to rise (10 % of vdd), when the
+* first integrator's bottom plate starts to move
+* input_dip_mv, largest dip of the input pin below its source from phi1d falling to phi2d rising
+let vb = 0.1 * v(vdd)[0]
+let lop = 0.5 * (v(inp) + v(csp) - abs(v(inp) - v(csp)))
+let lon = 0.5 * (v(inn) + v(csn) - abs(v(inn) - v(csn)))
+let gop = v(xswp.gate) - lop
+let gon = v(xswn.gate) - lon
+let dipp = v(inps) - v(inp)
+let dipn = v(inns) - v(inn)
+let toff = 1
+let goff = -10
+let dip = -1
+let lost = 1 - ran
+let n = 1
+while n < 6
+  let n = n + 1
+  let tf = -1
+  meas tran tf when v(phi1d)=$&vf fall=$&n
+  if tf < 0
+    let lost = 1
+    break
+  end
+  let tr = -1
+  let tb = -1
+  let td2 = -1
+  meas tran tr when v(phi2)=$&vf rise=1 td=$&tf
+  meas tran tb when v(phi2)=$&vb rise=1 td=$&tf
+  meas tran td2 when v(phi2d)=$&vf rise=1 td=$&tf
+  if tr < 0 | tb < 0 | td2 < 0
+    let lost = 1
+    break
+  end
+  let gp = -10
+  let gn = -10
+  let dp = -1
+  let dn = -1
+  meas tran gp find gop at=$&tb
+  meas tran gn find gon at=$&tb
+  meas tran dp max dipp from=$&tf to=$&td2
+  meas tran dn max dipn from=$&tf to=$&td2
+  if gp < -5 | gn < -5 | dp < -0.5 | dn < -0.5
+    let lost = 1
+    break
+  end
+  let toff = min(toff, tr - tf)
+  let goff = max(goff, max(gp, gn))
+  let dip = max(dip, max(dp, dn))
+end
+if lost = 0
+  let turnoff_ns = 1e9 * toff
+  let input_dip_mv = 1e3 * dip
+  echo "turnoff_ns = $&turnoff_ns"
+  echo "gate_off_v = $&goff"
+  echo "input_dip_mv = $&input_dip_mv"
 end
 .endc
 

@@ -48,17 +48,28 @@ xl9 strobe vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 .control
 set num_threads=1
-save vdd phi1 phi2 phi1d phi2d phi1b phi2b strobe
+* every net of the cell, outputs included
+set nets = ( ckb ckt ckb2 a1 m1 s11 s12 s13 q1 d11 d12 d13 r1 f11 fb1 a2 m2 s21 s22 s23 q2 d21 d22 d23 r2 f21 fb2 t1 t2 )
+set pins = ( clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe )
+save vdd
+foreach n $nets
+  save xdut.$n
+end
+foreach n $pins
+  save $n
+end
 tran 20p 620n
 let vh = 0.5 * v(vdd)[0]
 let gap12 = -1
 let gap21 = -1
 let win = -1
 let stb = -1
+let off1 = -1
 meas tran gap12 trig v(phi1) val=$&vh fall=1 td=300n targ v(phi2) val=$&vh rise=1 td=300n
 meas tran gap21 trig v(phi2) val=$&vh fall=1 td=300n targ v(phi1) val=$&vh rise=1 td=300n
 meas tran win trig v(phi2d) val=$&vh rise=1 td=450n targ v(phi2) val=$&vh fall=1 td=450n
 meas tran stb trig v(phi1) val=$&vh fall=1 td=300n targ v(strobe) val=$&vh rise=1 td=300n
+meas tran off1 trig v(phi1d) val=$&vh fall=1 td=300n targ v(phi2) val=$&vh rise=1 td=300n
 if gap12 > 0 & gap21 > 0
   let gap = 1e9 * min(gap12, gap21)
   echo "gap_ns = $&gap"
@@ -70,6 +81,46 @@ end
 if stb > 0
   let strobe_delay = 1e9 * stb
   echo "strobe_ns = $&strobe_delay"
+end
+if off1 > 0
+  let turnoff = 1e9 * off1
+  echo "turnoff_ns = $&turnoff"
+end
+* excursion past the rails over the last two clock periods, after start-up
+* a measure that fails keeps its sentinel and voids the figure
+let vsup = v(vdd)[0]
+let exc = -1
+let lost = 0
+foreach n $nets
+  let hi = -100
+  let lo = 100
+  meas tran hi max v(xdut.$n) from=225n to=620n
+  meas tran lo min v(xdut.$n) from=225n to=620n
+  if hi = -100 | lo = 100
+    let lost = 1
+  end
+  let eh = hi - vsup
+  let el = -lo
+  let e = max(eh, el)
+  echo "net $n past the rails by $&e V, high $&eh low $&el"
+  let exc = max(exc, e)
+end
+foreach n $pins
+  let hi = -100
+  let lo = 100
+  meas tran hi max v($n) from=225n to=620n
+  meas tran lo min v($n) from=225n to=620n
+  if hi = -100 | lo = 100
+    let lost = 1
+  end
+  let eh = hi - vsup
+  let el = -lo
+  let e = max(eh, el)
+  echo "net $n past the rails by $&e V, high $&eh low $&el"
+  let exc = max(exc, e)
+end
+if lost = 0
+  echo "excursion_v = $&exc"
 end
 .endc
 

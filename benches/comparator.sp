@@ -74,7 +74,16 @@ xldn dn vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 .control
 set num_threads=1
-save vdd strobe dp dn clk xdut.yp xdut.yn
+* every net of the cell, outputs and inputs included
+set nets = ( dl1 dl2 rs mrs rsb mrb i1 i2 i3 ein mein evcm mevc einb evcmb pup p1p p2p pun p1n p2n yp yn ptl pa pb tail da db oa ob mdp mdn )
+set pins = ( up un x1p x1n x2p x2n vcm phi1d phi2d strobe dp dn )
+save vdd clk
+foreach n $nets
+  save xdut.$n
+end
+foreach n $pins
+  save $n
+end
 tran 20p 986.562n
 let vh = 0.5 * v(vdd)[0]
 let errors = 0
@@ -155,6 +164,42 @@ if failed = 0 & lost = 0
 end
 if lost = 0
   echo "errors = $&errors"
+end
+* excursion past the rails from the first measured decision on
+* a measure that fails keeps its sentinel and voids the figure
+let vsup = v(vdd)[0]
+let exc = -1
+let gone = 0
+foreach n $nets
+  let hi = -100
+  let lo = 100
+  meas tran hi max v(xdut.$n) from=225.312n to=986.562n
+  meas tran lo min v(xdut.$n) from=225.312n to=986.562n
+  if hi = -100 | lo = 100
+    let gone = 1
+  end
+  let eh = hi - vsup
+  let el = -lo
+  let e = max(eh, el)
+  echo "net $n past the rails by $&e V, high $&eh low $&el"
+  let exc = max(exc, e)
+end
+foreach n $pins
+  let hi = -100
+  let lo = 100
+  meas tran hi max v($n) from=225.312n to=986.562n
+  meas tran lo min v($n) from=225.312n to=986.562n
+  if hi = -100 | lo = 100
+    let gone = 1
+  end
+  let eh = hi - vsup
+  let el = -lo
+  let e = max(eh, el)
+  echo "net $n past the rails by $&e V, high $&eh low $&el"
+  let exc = max(exc, e)
+end
+if gone = 0
+  echo "excursion_v = $&exc"
 end
 .endc
 

@@ -21,13 +21,34 @@ Phase overshoot from the output drivers
 
 Follower gate kicked by a long-channel stage
    The second long-channel stage of the phi1d delay rose to 2.14 V at ff_cold and reached phi1d
-   through its followers. That stage is now short, and the first stage is 2 um long to keep the delay.
+   through its followers. That stage was made short, and the first stage 2 um long to keep the delay.
 
 Gap feedback kicking phi1d
    The NOR kicks its feedback input about 0.27 V below vss, and a long-channel first feedback stage
-   passed the kick back onto phi1d. The first stage is now a small short inverter and the second is
-   2 um long. The feedback nodes fb1 and fb2 themselves still swing from -0.62 to +2.57 V at ff_cold
-   (clockgen bench with extra node saves), which no row checks yet.
+   passed the kick back onto phi1d. The first stage was made a small short inverter and the second
+   2 um long. The feedback nodes fb1 and fb2 themselves then swung from -0.62 to +2.57 V at ff_cold,
+   which the next two notes mend.
+
+Rail excursions from long-channel stages
+   The 2 um delay stages drove small nodes, and their gate-to-channel capacitance outweighed the load,
+   so every input edge fed through. d11 and d21 went 0.96 V past the rails at ff_cold and fb1 and fb2
+   0.62 V. Each delay is now a small short inverter into an NMOS and a PMOS gate load. fb1 and fb2 are
+   driven by 1 um and 2 um inverters with gate loads of their own against the NOR's kick.
+
+Clock edge kicking the NOR stack
+   With the long stages gone, the series node m1 rose 0.095 V past vdd on the ckb2 edge, and a1, s12
+   and s22 0.06 to 0.07 V. The ckb2 driver is half size, so its edge is slower, and m1, m2, s12, s22
+   and t2 have gate loads. Every net now stays within 0.074 V of the rails at every corner and at both
+   ends of supply and temperature (clockgen bench, excursion_v).
+
+Turn-off time lengthened
+   The gate loads on f11 and f21 set phi1d falling to phi2 rising to at least 1.90 ns at every corner
+   and at both ends of supply and temperature, where it was 0.92 ns at ff_cold. The integration window
+   stays at least 90.7 ns.
+
+Strobe driver sized to the latch
+   The 4 um and 10 um strobe driver gave an edge that kicked the latch's precharged nodes. It is now
+   2 um and 5 um.
 
 Comparator
 ----------
@@ -53,6 +74,33 @@ Decision memory
 Sign inverted by the preamplifier
    The preamplifier inverts, so the latch inputs are crossed.
 
+Rail excursions from long-channel delays
+   dl1, dl2 and i2 came from long-channel stages into small nodes. i2 went 0.47 V below vss and dl2
+   0.30 V past vdd at ff_cold. They are now short inverters into gate loads, and the release and
+   non-overlap delays are at least as long as before.
+
+NOR inputs kicked by the plate phases
+   With 1 um gate loads, i2 and i3 still went 0.11 to 0.12 V below vss when ein or evcm switched.
+   Loads of 3 um by 1 um of both types hold them. rs and rsb have loads for the same reason.
+
+Precharged nodes kicked by the strobe
+   da, db, oa and ob rose 0.14 to 0.21 V past vdd on the strobe edges, through the precharge devices
+   and the cross-coupled pair. Gate loads on the four nodes and on the strobe input hold them within
+   0.065 V.
+
+Wrong decisions after slowing the strobe
+   With the strobe and latch loads alone, ss_cold gave two wrong decisions that followed the sign of
+   x1. The latch kicked pa and pb by about 0.1 V, and the kick reached the summing nodes through the
+   preamplifier pair and turned differential through the plate switches, 30 to 50 uV against a 10 uV
+   signal. NMOS gate loads of 4 um by 2 um on pa and pb cut it to about 8 uV. They also hold pa and
+   pb, which reached 0.19 V past vdd at ff, 125 C and 1.98 V. Every net now stays within 0.081 V of
+   the rails (comparator bench, excursion_v).
+
+Operating point at the cold end
+   At some points of supply and temperature the comparator bench's operating point fails gmin and
+   source stepping, and ngspice starts the transient from its own initial state, which about doubles
+   the run time. The decisions after warm-up are right at every point. The bench is allowed 10 min.
+
 Bootstrapped switch
 -------------------
 
@@ -76,24 +124,67 @@ Switch stuck half on
    with the gate half way down, and the switch stayed at 0.85 V of gate. The cascode is short, and the
    hazard is noted in the cell.
 
-Turn-on kicks and gate undershoot (open)
+Turn-on kicks and gate undershoot
    At ff_cold the supply equals the 1.98 V device limit, so any node held at a rail through a finite
    resistance and hit by an edge goes past it. After the phase followers, phi still pushed ctl up
    5.4 mV at turn-on and phib pulled the gate and lo down 5.3 mV. A slower turn-on edge of phi1d and
    overlap-only dummy devices that cancel the two phases' kicks brought the worst pair from 1.9934 V to
-   1.98695, 1.98347 and then 1.98188 V over three attempts. The remaining pair is gate to vdd at
+   1.98695, 1.98347 and then 1.98188 V over three attempts. The remaining pair was gate to vdd at
    switch-off, where the recharging boot capacitor lifts the bottom plate about 30 mV and drags the
-   gate 1.7 mV below vss. A lower boost across the switch devices is the next step.
+   gate 1.7 mV below vss. At both ends of supply and temperature the same cell reached 2.01699 V at
+   ss, 125 C and 1.98 V.
 
-Input shorted at turn-off (open)
-   At turn-off the bottom-plate pull-down conducts while the device from vin is still on, which shorts
-   vin to vss for about 0.5 ns. The input dips 30 to 50 mV after phi1 has fallen, so the sample is
-   unaffected, but the source sees a current spike.
+Input shorted at turn-off
+   The bottom-plate pull-down conducted while the device from vin was still on, and the input dipped
+   61 to 91 mV through the bench's 100 ohm source. The pull-down is now gated by gb, from a copy of the
+   gate limited to vdd less a threshold (gs) through a ratioed NOR, so it turns on once the gate is
+   below about 0.5 V. The dip is now 8 to 20 mV. What remains is the boot capacitor discharging
+   through the vin device while the stack falls, and the wider switch's channel charge.
 
-Crossings (open)
-   At the crossings of the specification's ranges the switch reaches 2.0001 V at ss, 1.98 V and -40 C,
-   and its sampled value is 0.264 mV off at ff, 1.62 V and 125 C against the 0.05 mV row. The cause of
-   the sampling error has not been found yet.
+Gate onto the bottom plate (failed)
+   An NMOS from gate to bot, driven by ctl, would keep the boot charge at turn-off. It latched the
+   switch off at turn-on unless the phi device beat the ctl pull-up, and it never flipped at turn-off
+   with the vin hold on ctl. ctl reached vin plus the boost against a device with its body at vss. A
+   capacitor from phib onto ctl started the flip but kicked phi1db past vdd.
+
+Sampling error at 125 C
+   The first integrator's low-Vt top-plate PMOS has its gate only 0.1 V above a 1.525 V input at
+   1.62 V. It leaks 0.84 uA at ff and 125 C, which gave 0.26 mV across the 262 ohm switch. The switch
+   is now 32 um, about 40 ohm, and the error is at most 0.047 mV. The wider switch also lowers the
+   boost, to 1.525 V of gate above vin at 1.98 V.
+
+Bottom-plate pull-down gate kicked below vss
+   The gy edge that releases gb coupled through the gate-drain capacitance of the NOR driver and put
+   gb 80 to 98 mV below vss, 2.062 V against vdd at ff, -40 C and 1.98 V. An NMOS follower from vdd
+   gated by gx, one stage ahead as on the clock phases, now lifts gb off vss before that edge, and a
+   PMOS follower gated by gs does the same for gy, which the gx edge had lifted 35 mV above vdd.
+
+Floating follower node
+   The first gy follower was a PMOS stack to vss with a phi device below it. The node between them
+   floated while phi was high and a phi edge kicked it to 2.056 V against vss at tt, -40 C and 1.98 V.
+   The follower now drains to phi and carries no current while phi is high.
+
+lo above vdd at turn-off
+   The rise of phib through the gate-drain capacitance of xplo lifted lo up to 18 mV over vdd. A small
+   PMOS follower gated by phi, which falls one stage before phib, takes lo off vdd first. lo then fell
+   faster than the gate and xmg saw 2.000 V at ss and 1.62 V, so xmg is now 6 um (1.942 V).
+
+Stress at 1.98 V (open)
+   With the gated pull-down and the followers the worst pair is 2.03771 V, ctl against vss at ss,
+   -40 C and 1.98 V, and every corner misses at 1.98 V. The three attempts with the gated pull-down
+   gave 2.06236, 2.05591 and 2.03771 V at both ends of supply and temperature. The gate and lo also
+   dip 17 mV below vss when phi2d takes vout to vcm through the gate-drain capacitance of the 32 um
+   switch. The ctl excursion is not traced yet, and a gate clamp to vss gated by gb is written but not
+   run.
+
+Well junctions abort the transient (open)
+   The combined models that the benches load give pw2dn an rs of 900e-12 ohm over the area in um2,
+   about 1e-11 ohm, where the kit's ngspice library also has a variant without the resistor. On bot,
+   lo or gs the junction's inner node aborts the transient at the first turn-on (timestep too small),
+   although the junction is not forward biased there. With rs set to zero in a copy outside the cell
+   the run completes, but the added 34 fF on bot and 11 fF on lo let ctl reach 2.18 V at turn-off, so
+   the three junctions stay out until the cell is retuned. The deep n-well and top n-well junctions
+   are in.
 
 First integrator
 ----------------
@@ -189,12 +280,21 @@ Small contacts and gate notches
    notches beside their pins. Unused contacts are grown by 60 nm and gate bars cover the full contact
    height.
 
-Extracted cell too slow for the whole circuit
-   Magic extracts every finger of a generated device as a device of its own, 357 MOS in all, and the
-   extracted integrator1 ran four times slower than its schematic alone. Merging parallel fingers
-   (layout/merge_fingers.py, 92 MOS) and KLU brought the offset bench back to 19 s at tt against 18 s
-   on the schematic without KLU, but the whole-circuit incremental run still took 4.3 times the schematic's time over its
-   first 2 us at tt (both runs with a bootstrapped switch then being reworked). The whole-circuit benches stay on the schematic until the cause is found.
+Floating pads on alternating fingers
+   The generator alternates the gate contacts of short fingers, and a metal1 pad was drawn at every
+   unused contact place, also where no contact lay. The nand devices were left with eight floating
+   islands of about 0.1 fF, which the extraction tied to ground through 1e15 ohm. Pads are now drawn
+   over real contacts only. The islands cost no simulation time.
+
+Extracted cell slow in the whole circuit
+   Magic extracts every finger of a generated device as a device of its own, 357 MOS against the
+   schematic's 92. Over the first 2 us of the incremental run at tt the extracted cell took 47.6 s of
+   CPU against 27.9 s on the schematic, with time points and Newton iterations within 3 % of each
+   other, so the extra time was spent loading and factoring the larger matrix (3527 against 2182
+   equations). The whole-circuit benches now take the netlist with merged fingers
+   (layout/merge_fingers.py) through the cell's extracted key. It ran the full incremental conversion
+   at tt in 309 s against 293 s on the schematic and gave the same word. An earlier measurement of 4.3
+   times, made while the bootstrapped switch was being reworked, did not recur.
 
 Second integrator
 -----------------

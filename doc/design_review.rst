@@ -215,17 +215,22 @@ would, and the clockgen, comparator and bootswitch benches were run at ff_cold w
        xpf22, 2.57 V on the gates of xnor1b and xnor2b), and comparator nodes i2, dl2, da and db reach
        2.28 V. Small nodes driven by long-channel stages take the next stage's Miller kick.
      - serious
-     - Not in this revision. Both cells are to be mended and bounded to 0.1 V past either rail at
-       every corner and at both ends of supply and temperature.
-     - open, signoff/pending (clock_excursion)
+     - Each long-channel stage into a small node is now a short inverter into a MOS gate load, and
+       the nodes that still took a kick (the NOR stack, the plate-phase NOR inputs, the precharged latch
+       nodes and the preamplifier outputs) have gate loads. Every net of both cells stays within
+       0.074 V (clockgen) and 0.081 V (comparator) of the rails at every corner and at both ends of
+       supply and temperature (schematic).
+     - clockgen_excursion, comparator_excursion
    * - C11
      - At bootstrapped-switch turn-off the bottom-plate pull-down conducts while the device from vin is
        still on, so the input dips 61 to 91 mV and about 0.9 mA flows through the 100 ohm source. phi1d
        falls only 0.92 ns before phi2 rises.
      - serious
-     - Not in this revision. The pull-down is to be gated after the switch gate has fallen, with rows
-       for the phi1d-to-phi2 time and the gate off before phi2.
-     - open, signoff/pending (bootswitch_turnoff)
+     - The pull-down is gated by a copy of the switch gate through a NOR, so it turns on only once the
+       gate is below about 0.5 V. The input dip is at most 20.4 mV, the gate is at least 0.24 V below
+       its source as phi2 begins to rise, and the clock generator now gives at least 1.9 ns from phi1d
+       falling to phi2 rising (schematic, every corner and both ends of supply and temperature).
+     - bootswitch_turnoff_time, bootswitch_gate_off, bootswitch_input_dip
    * - C12
      - reset_preset_x1 and reset_preset_x2 read back the deck's .ic at 1 ns and cannot fail from the
        circuit.
@@ -237,7 +242,10 @@ would, and the clockgen, comparator and bootswitch benches were run at ff_cold w
      - The bootstrapped switch's isolated p-wells (bodies on bot and lo) and its boosted PMOS well have
        no junction model.
      - moderate
-     - Not in this revision.
+     - The deep n-well, on vdd, and the top n-well junctions are in the cell at estimated areas. The
+       p-well junctions on bot, lo and gs are not: the combined library's pw2dn, with a series
+       resistance near 1e-11 ohm, aborts the transient at the first turn-on, and without it the added
+       capacitance lifts ctl to 2.18 V.
      - open, signoff/pending (bootswitch_wells)
    * - C14
      - The OTA loop benches loaded the outputs more than operation does (the summer on in phi2, early

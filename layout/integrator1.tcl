@@ -164,12 +164,16 @@ proc mos {name model w l x y strips gates pins args} {
         set PIN($name,$n) [list $px $py]
     }
     # unused gate contacts grown to the least metal1 area
+    # short fingers alternate their gate contacts, and a pad where no contact lies would be a
+    # floating island of metal1 that the extraction ties to ground through 1e15 ohm
+    set alt [expr {$nf > 1 && $l < 0.26}]
     for {set j 0} {$j < $nf} {incr j} {
         if {[lindex $gates $j] eq "d"} { set used([expr {-$fs}],$j) 1 }
     }
     foreach sg {1 -1} {
         for {set j 0} {$j < $nf} {incr j} {
             if {[info exists used($sg,$j)]} continue
+            if {$alt && ($j % 2 == 0 ? -1 : 1) != $sg} continue
             set fx [expr {$x + ($j + 0.5 - $nf / 2.0) * $p}]
             r m1 [expr {$fx - $hp}] [expr {$y + $sg * $pad0}] [expr {$fx + $hp}] [expr {$y + $sg * ($pad1 + 0.06)}]
         }
