@@ -27,10 +27,10 @@ test:
 	python3 -m pytest -q tests
 
 # one transistor-level incremental conversion at the typical corner
-convert: rtl
+convert: rtl extract
 	$(SIGNOFF) sim $(CONFIG) incremental --corner tt
 
-$(BENCHES): rtl
+$(BENCHES): rtl extract
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # a signoff sim kept in doc/runs/NAME.txt under a line naming its target: name, what, sim arguments
@@ -41,13 +41,13 @@ define record
 endef
 
 # full-scale incremental conversion, outside CI; the result is kept in doc/runs
-incremental-full-scale: rtl
+incremental-full-scale: rtl extract
 	$(call record,incremental_full_scale_$(CORNER),the incremental bench at +0.95 V,\
 		$(CONFIG) incremental --corner $(CORNER) --at vin=0.95 --out build/signoff/full_scale)
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ff_slow_passives,ss_fast_passives
-crossings: rtl
+crossings: rtl extract
 	$(call record,crossings,each block's shortest bench,\
 		tests/cases/crossings.toml clockgen comparator bootswitch ota1_loop ota2_loop int1_settle startup \
 		--corner $(CROSSINGS) --out build/signoff/crossings)
@@ -55,7 +55,7 @@ crossings: rtl
 # first OTA loop with x1 held at its swing, every corner, outside CI
 ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold
 SWING := xdiff=0.46,-0.46
-loop-at-swing: rtl
+loop-at-swing: rtl extract
 	$(call record,ota1_loop_at_swing,the first OTA loop with x1 held at +-0.46 V,\
 		$(CONFIG) ota1_loop --corner $(ALL_CORNERS) --at $(SWING) --out build/signoff/loop_at_swing)
 
@@ -75,7 +75,7 @@ extract: layout
 plots-layout: layout
 	$(PYTHON_EXE) doc/plots/layout_png.py build/gds/integrator1.gds doc/plots/integrator1_layout.png
 
-signoff: rtl
+signoff: rtl extract
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -263,6 +263,11 @@ Loop benches lighter than operation
    summer dropped from phi2 the first OTA's differential margin is 63.9 deg at ss_cold and the second
    OTA's common-mode margin 70.8 deg at tt (schematic), against 67.5 and 81.7 deg before.
 
+Shorter reset in the offset bench (failed)
+   To save CI time the offset bench's reset was cut from twelve periods to six. The nominal offset on
+   the extracted cell moved from 0.12 to 0.46 mV at tt and from 0.14 to 0.61 mV at ff_cold, because
+   the summing nodes had not yet reached vcmi when the window opened. The bench keeps twelve periods.
+
 First integrator layout
 -----------------------
 

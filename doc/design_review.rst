@@ -237,7 +237,7 @@ would, and the clockgen, comparator and bootswitch benches were run at ff_cold w
      - moderate
      - The incremental bench also prints x1 and x2 as the comparator takes the first bit after rst
        falls, bounded to 5 mV. The preset rows stay.
-     - reset_residue_x1, reset_residue_x2 (0.013 and -0.0003 mV at tt, schematic)
+     - reset_residue_x1, reset_residue_x2 (0.42 and 0.0007 mV at tt, extracted integrator1)
    * - C13
      - The bootstrapped switch's isolated p-wells (bodies on bot and lo) and its boosted PMOS well have
        no junction model.

@@ -33,8 +33,8 @@ in phi2 and hold in phi1.
 
 | Block | File | Contents |
 |---|---|---|
-| clockgen | cells/clockgen.spice | non-overlapping phases phi1 (clk high) and phi2 (clk low), delayed phi1d and phi2d, complements, comparator strobe; followers on every phase keep edges from coupling past the rails |
-| bootswitch | cells/bootswitch.spice | clock-bootstrapped NMOS switch, one per side, sampling onto Cs1 on phi1d |
+| clockgen | cells/clockgen.spice | non-overlapping phases phi1 (clk high) and phi2 (clk low), delayed phi1d and phi2d, complements, comparator strobe; delays from short inverters into MOS gate loads, and followers on every phase, keep every net within 0.1 V of the rails |
+| bootswitch | cells/bootswitch.spice | clock-bootstrapped 32 um NMOS switch, one per side, sampling onto Cs1 on phi1d; its bottom-plate pull-down turns on only after the switch gate has fallen |
 | integrator1 | cells/integrator1.spice, cells/ota1.spice | folded-cascode OTA with a 280 um2 regular-Vt PMOS pair, switched-capacitor CMFB on half the tail, Cs1 1 pF, Cd1 1.25 pF and Ci1 5 pF per side in 0.25 pF units, DAC switches gated by phi2d and a finished decision |
 | integrator2 | cells/integrator2.spice, cells/ota2.spice | folded-cascode OTA with a low-Vt PMOS pair, CMFB on the folding sinks, Cs2 0.2 pF and Ci2 0.5 pF per side |
 | comparator | cells/comparator.spice | passive summer (Cu : C1 : C2 = 20 : 200 : 250 fF), preamplifier, StrongARM latch, gating that keeps dp and dn low until a decision is complete |
@@ -62,73 +62,99 @@ signoff/integrator1.toml). doc/plots/integrator1_layout.png is made from the GDS
 
 signoff/integrator1.toml judges the drawn cell alone: DRC in KLayout and Magic, LVS in netgen,
 extraction (capacitance only) and the settling row int1_step_settling on the extracted netlist, with
-phases from sources. The whole-circuit configuration still simulates integrator1's schematic, because
-the extracted cell made the whole-circuit runs about four times slower (signoff/pending).
+phases from sources. `make extract` also merges the extracted cell's parallel fingers
+(layout/merge_fingers.py), and signoff/alster.toml simulates that netlist in every bench that holds
+integrator1 (its extracted key). Magic's netlist has a device for each finger, 357 against 92, and
+took about twice the CPU time for the same time steps.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone (`signoff run signoff/alster.toml`)
-on the schematic, that is kit transistors and MIM capacitors. integrator1 is drawn, but this
-configuration still simulates its schematic, which has lost its estimated wire loads because LVS
-refuses ideal elements (signoff/pending, integrator1_extracted). The other blocks keep their estimated
-wire loads. The Python model is not built yet. The limits of the first table are the specification's.
+Every figure below comes from one run of `.ci/run` in a fresh clone (`signoff run signoff/alster.toml`).
+integrator1 is simulated from its extracted layout with merged fingers (capacitance only), and the
+other blocks from their schematics with estimated wire loads, on kit transistors and MIM capacitors.
+The Python model is not built yet. The limits of the first table are the specification's.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Incremental error, 128 cycles at +0.4 V | at most 6 mV | 0.160 | 0.160 | 0.160 | 0.160 | incremental (whole circuit) |
-| First integrator offset, mean plus or minus 3 sigma of 30 samples at each corner | within 6 mV | -3.42 at the worst corner | | | | int1_offset |
-| Incremental error plus 3-sigma offset (goal) | at most 6 mV | 3.58 at the worst corners | | | | incremental, int1_offset |
-| Sigma-delta DC error, third sinc3 word at -0.25 V | at most 6 mV | 0.064 | | | | sd_mode (whole circuit) |
-| Supply power, sigma-delta mode | at most 2.0 mW | 0.797 | | | | sd_mode (whole circuit) |
-| First integrator settling error at 85 ns | at most 0.05 % | 2.0e-5 | 8.0e-5 | 2.4e-4 | 1.2e-4 | int1_settle |
-| First OTA loop phase margin | at least 55 deg | 70.5 | 68.8 | 63.6 | 66.0 | ota1_loop |
-| First OTA CMFB phase margin | at least 55 deg | 72.0 | 69.4 | 72.5 | 71.2 | ota1_loop |
+| Incremental error, 128 cycles at +0.4 V | at most 6 mV | 0.160 | 0.468 | 0.160 | 0.468 | incremental (whole circuit, extracted integrator1) |
+| First integrator offset, mean plus or minus 3 sigma of 30 samples | within 6 mV | -2.85, +4.18 | -2.85, +4.12 | -2.85, +4.09 | -2.85, +4.21 | int1_offset (extracted) |
+| Incremental error plus 3-sigma offset (goal) | at most 6 mV | 4.68 at the worst corner | | | | incremental, int1_offset |
+| Sigma-delta DC error, third sinc3 word at -0.25 V | at most 6 mV | 0.068 | | | | sd_mode (whole circuit, extracted integrator1) |
+| Supply power, sigma-delta mode | at most 2.0 mW | 0.817 | | | | sd_mode (whole circuit, extracted integrator1) |
+| First integrator settling error at 85 ns | at most 0.05 % | 2.4e-4 | 5.9e-4 | 6.0e-5 | 1.4e-4 | int1_settle (extracted) |
+| First OTA loop phase margin | at least 55 deg | 70.5 | 68.8 | 63.6 | 66.0 | ota1_loop (schematic) |
+| First OTA CMFB phase margin | at least 55 deg | 72.0 | 69.4 | 72.5 | 71.2 | ota1_loop (schematic) |
 | Second OTA loop phase margin | at least 55 deg | 83.7 | 84.5 | 87.9 | 83.0 | ota2_loop |
 | Second OTA CMFB phase margin | at least 55 deg | 70.8 | 71.1 | 72.5 | 71.4 | ota2_loop |
-| First integrator common-mode start-up | at most 5 us | 0.37 | 0.37 | 2.42 | 0.67 | startup |
+| First integrator common-mode start-up | at most 5 us | 0.86 | 0.67 | 2.23 | 1.06 | startup (extracted integrator1) |
 | Second integrator common-mode start-up | at most 5 us | 0.76 | 0.76 | 1.94 | 0.76 | startup |
 | Peak SNDR, sigma-delta mode (model) | at least 78 dB | not built | | | | model |
 | INL, 512 cycles (model) | within 2 LSB | not built | | | | model |
 | Model against transistors at +0.4 V | within 1 mV | not built | | | | agreement |
 
 The loop benches hold each OTA in phi1 with its loads, in early phi1 before the summer and Cs2
-connect, in phi2 without the summer, and in reset, and print the smallest margin. The settling step
-overshoots by 4.1 % at tt and 8.7 % at ff_cold (int1_settle, schematic). On the extracted integrator1,
-run by hand through a configuration with its layout key, int1_settle gave 2.6e-4 % with 4.9 %
-overshoot at tt and 4.1e-4 % at ss_hot, and one nominal int1_offset run gave +0.12 mV at tt.
+connect, in phi2 without the summer, and in reset, and print the smallest margin. ota1_loop probes
+nodes inside integrator1 and stays on its schematic, so int1_settle also prints the step's overshoot
+as a check of the drawn OTA's margin.
+
+Extraction moves these figures against integrator1's schematic (the same benches with `--schematic`,
+or by hand where named):
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| int1_settle error, tt, ss_hot, ss_cold, ff_cold | 4.8e-4, 8.0e-5, 2.4e-4, 2.4e-4 % | 2.4e-4, 5.9e-4, 6.0e-5, 1.4e-4 % |
+| int1_settle overshoot, tt, ss_hot, ss_cold, ff_cold | 4.1, 0.0, 3.6, 8.7 % | 4.9, 0.0, 4.9, 9.9 % |
+| Incremental word at +0.4 V, tt | 2602 (0.160 mV) | 2602 (0.160 mV) |
+| Largest x1 at +0.4 V, tt | 0.410 V | 0.393 V |
+| x1 after the reset cycle, tt | 0.015 mV | 0.42 mV |
+| int1_offset worst 3-sigma bound | -3.42 mV (previous revision's CI run) | +4.21 mV |
+
+The schematic settling figures are from `signoff sim signoff/alster.toml int1_settle --schematic` on
+this revision. The incremental word and the x1 figures at tt compare a pair of runs by hand, on the
+schematic and on the extracted cell, made with the clock generator and comparator of the previous
+revision; the extracted figures of this revision's CI run agree with that pair. The offset's draws differ because the merged netlist draws one mismatch value a device, as the
+schematic does, where Magic's netlist would draw one a finger.
 
 The drawn integrator1 alone (signoff/integrator1.toml, extracted) has no DRC error in KLayout or
-Magic, matches its schematic in LVS, and settles to 1.4e-4 % (tt), 3.6e-4 % (ss_hot), 8.0e-5 %
-(ss_cold) and 4.0e-5 % (ff_cold) in 85 ns with phases from sources (int1_step). Its planted layout
-fault, a Ci1 unit wired to the other side, fails LVS.
+Magic, matches its schematic in LVS, and meets int1_step_settling at every corner with phases from
+sources. Its planted layout fault, a Ci1 unit wired to the other side, fails LVS.
 
-The project adds rows of its own for the parts the specification leaves to the design. The
-bootstrapped switch's rows run at both ends of supply and temperature at every corner, 16 points.
+The project adds rows of its own for the parts the specification leaves to the design. The rows of
+the excursion and of the bootstrapped switch run at both ends of supply and temperature at tt,
+ss_hot and ff_cold (ss_cold at those ends is the same point as ss_hot), 12 points, and the table
+gives the worst of them. All are schematic figures.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Non-overlap gap | at least 1.5 ns | 2.50 | 3.67 | 3.80 | 1.66 | clockgen |
-| Integration window | at least 85 ns | 94.5 | 93.1 | 93.0 | 95.5 | clockgen |
+| Non-overlap gap | at least 1.5 ns | 3.47 | 4.74 | 5.44 | 2.67 | clockgen |
+| Integration window | at least 85 ns | 93.2 | 91.5 | 90.7 | 94.3 | clockgen |
+| Clock generator nets past the rails | at most 0.1 V | 0.073 at -40 C, 1.62 V | | | | clockgen, 12 points |
 | Comparator errors at 10 uV | 0 | 0 | 0 | 0 | 0 | comparator |
-| Comparator decision time | at most 8 ns | 0.39 | 0.58 | 1.58 | 0.25 | comparator |
-| Bootstrapped switch, largest device voltage | at most 1.98 V | | 2.017 at 125 C, 1.98 V (missed) | | | bootswitch, 8 of 16 points missed |
-| Bootstrapped switch, sampled value error | at most 0.05 mV | | | | 0.264 at 125 C, 1.62 V (missed) | bootswitch, 1 of 16 points missed |
-| x1 preset before the reset cycle | at least 0.4 V | 0.440 | 0.439 | 0.442 | 0.440 | incremental |
+| Comparator decision time | at most 8 ns | 0.64 | 0.94 | 2.55 | 0.42 | comparator |
+| Comparator nets past the rails | at most 0.1 V | | 0.081 at 125 C, 1.98 V | | | comparator, 12 points |
+| Bootstrapped switch, largest device voltage | at most 1.98 V | | 2.038 at -40 C, 1.98 V (missed) | | | bootswitch, 6 of 12 points missed |
+| Bootstrapped switch, sampled value error | at most 0.05 mV | | | | 0.047 at 125 C, 1.62 V | bootswitch, 12 points |
+| phi1d falling to phi2 rising | at least 0.8 ns | | | | 1.91 at -40 C, 1.98 V | bootswitch, 12 points |
+| Switch gate above its source as phi2 rises | at most 0.35 V | | | | -0.238 at -40 C, 1.98 V | bootswitch, 12 points |
+| Input dip at turn-off | at most 25 mV | | | | 20.4 at -40 C, 1.98 V | bootswitch, 12 points |
+| x1 preset before the reset cycle | at least 0.4 V | 0.440 | 0.439 | 0.441 | 0.440 | incremental |
 | x2 preset before the reset cycle | at most -0.5 V | -0.548 | -0.548 | -0.550 | -0.546 | incremental |
-| x1 after the reset cycle | within 5 mV | 0.015 | 0.006 | -0.041 | 0.028 | incremental |
-| x2 after the reset cycle | within 5 mV | 0.0002 | -0.0003 | -0.0001 | -0.0014 | incremental |
-| Largest x1 at +0.4 V | at most 0.46 V | 0.410 | 0.410 | 0.410 | 0.410 | incremental |
-| Largest x2 at +0.4 V | at most 0.57 V | 0.221 | 0.220 | 0.221 | 0.223 | incremental |
+| x1 after the reset cycle | within 5 mV | 0.42 | 0.59 | 0.13 | 0.68 | incremental |
+| x2 after the reset cycle | within 5 mV | 0.0007 | 0.0004 | 0.0002 | -0.0016 | incremental |
+| Largest x1 at +0.4 V | at most 0.46 V | 0.393 | 0.365 | 0.369 | 0.365 | incremental |
+| Largest x2 at +0.4 V | at most 0.57 V | 0.199 | 0.164 | 0.154 | 0.168 | incremental |
 
 The decimator passes its self-checking bench in Icarus with no mismatch and no unknown output after
 reset (logic), and goes through the stock OpenROAD flow on sky130_fd_sc_hd with positive slack at slow
 and fast and no routing violation (flow). The planted decimator and integrator2 faults are caught.
 
 The first OTA's loop with x1 held at +-0.46 V (`make loop-at-swing`, doc/runs/ota1_loop_at_swing.txt,
-schematic) keeps at least 66.3 deg of differential and 70.1 deg of common-mode margin at every corner.
-The crossings of the specification's ranges (`make crossings`, doc/runs/crossings.txt) were run before
-integrator1 was drawn and are listed as open. An incremental conversion at +0.95 V, outside CI
-(`make incremental-full-scale`, schematic, tt), gave 949.8 mV, an error of 0.20 mV.
+schematic, previous revision) keeps at least 66.3 deg of differential and 70.1 deg of common-mode
+margin at every corner. At the crossings of the specification's ranges (`make crossings`,
+doc/runs/crossings.txt, this revision, integrator1 extracted) every row of the seven block benches
+holds except the bootstrapped switch's stress, 2.072 V at ss with fast passives, -40 C and 1.98 V. An
+incremental conversion at +0.95 V, outside CI (`make incremental-full-scale`, schematic, tt, previous
+revision), gave 949.8 mV, an error of 0.20 mV.
 
 Rows not met, rows not built yet and everything else still open are listed in `signoff/pending`,
 which CI prints.
@@ -177,10 +203,10 @@ CI.
 
 ## Run time
 
-The whole `.ci/run` in a fresh clone with an empty HOME took 28 min of wall time and 118 min of CPU
-time (117 min user, 1 min system, as `.ci/run` prints them) on an 8-core machine of this project.
-The sigma-delta run (392 cycles) was the longest single job. On a 2-core machine it should take about
-60 min, within the 120 min that CI allows; that figure is an estimate from the CPU time and was not
-measured. With the extracted integrator1 in the whole-circuit benches the first 2 us of the
-incremental run at tt took 525 s against 122 s on the schematic (both with a bootstrapped switch then
-being reworked, not the one in this revision), which would take CI far past its CPU time.
+The whole `.ci/run` in a fresh clone with an empty HOME took 41 min of wall time and 194 min of CPU
+time (193 min user, 1.5 min system, as `.ci/run` prints them) on an 8-core machine of this project.
+This is past the 150 min of CPU that CI may take, so that a 2-core machine finishes within CI's
+120 min, and is listed in signoff/pending. The largest shares, from the run folders' times, were the
+120 offset samples (37 min), the four incremental conversions (34 min), the 16 comparator runs
+(26 min), the sigma-delta run (23 min, the longest single job), the four start-up runs (22 min,
+and as much again for the integrator2 fault) and the 12 bootstrapped-switch runs (16 min).
