@@ -52,10 +52,11 @@ set num_threads=1
 set nets = ( ckb ckt ckb2 a1 m1 s11 s12 s13 q1 d11 d12 d13 r1 f11 fb1 a2 m2 s21 s22 s23 q2 d21 d22 d23 r2 f21 fb2 t1 t2 )
 set pins = ( clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe )
 save vdd
+set probes = ( $pins )
 foreach n $nets
-  save xdut.$n
+  set probes = ( $probes xdut.$n )
 end
-foreach n $pins
+foreach n $probes
   save $n
 end
 tran 20p 620n
@@ -91,21 +92,7 @@ end
 let vsup = v(vdd)[0]
 let exc = -1
 let lost = 0
-foreach n $nets
-  let hi = -100
-  let lo = 100
-  meas tran hi max v(xdut.$n) from=225n to=620n
-  meas tran lo min v(xdut.$n) from=225n to=620n
-  if hi = -100 | lo = 100
-    let lost = 1
-  end
-  let eh = hi - vsup
-  let el = -lo
-  let e = max(eh, el)
-  echo "net $n past the rails by $&e V, high $&eh low $&el"
-  let exc = max(exc, e)
-end
-foreach n $pins
+foreach n $probes
   let hi = -100
   let lo = 100
   meas tran hi max v($n) from=225n to=620n

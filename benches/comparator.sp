@@ -78,10 +78,11 @@ set num_threads=1
 set nets = ( dl1 dl2 rs mrs rsb mrb i1 i2 i3 ein mein evcm mevc einb evcmb pup p1p p2p pun p1n p2n yp yn ptl pa pb tail da db oa ob mdp mdn )
 set pins = ( up un x1p x1n x2p x2n vcm phi1d phi2d strobe dp dn )
 save vdd clk
+set probes = ( $pins )
 foreach n $nets
-  save xdut.$n
+  set probes = ( $probes xdut.$n )
 end
-foreach n $pins
+foreach n $probes
   save $n
 end
 tran 20p 986.562n
@@ -170,21 +171,7 @@ end
 let vsup = v(vdd)[0]
 let exc = -1
 let gone = 0
-foreach n $nets
-  let hi = -100
-  let lo = 100
-  meas tran hi max v(xdut.$n) from=225.312n to=986.562n
-  meas tran lo min v(xdut.$n) from=225.312n to=986.562n
-  if hi = -100 | lo = 100
-    let gone = 1
-  end
-  let eh = hi - vsup
-  let el = -lo
-  let e = max(eh, el)
-  echo "net $n past the rails by $&e V, high $&eh low $&el"
-  let exc = max(exc, e)
-end
-foreach n $pins
+foreach n $probes
   let hi = -100
   let lo = 100
   meas tran hi max v($n) from=225.312n to=986.562n
