@@ -293,9 +293,9 @@ Floating pads on alternating fingers
 
 Extracted cell slow in the whole circuit
    Magic extracts every finger of a generated device as a device of its own, 357 MOS against the
-   schematic's 92. Over the first 2 us of the incremental run at tt the extracted cell took 47.6 s of
-   CPU against 27.9 s on the schematic, with time points and Newton iterations within 3 % of each
-   other, so the extra time was spent loading and factoring the larger matrix (3527 against 2182
+   schematic's 92. Over the first 2 us of the incremental run at tt (a copy of the incremental bench
+   cut to 2 us, run by hand) the extracted cell took 47.6 s of CPU against 27.9 s on the schematic,
+   with time points and Newton iterations within 3 % of each other, so the extra time was spent loading and factoring the larger matrix (3527 against 2182
    equations). The whole-circuit benches now take the netlist with merged fingers
    (layout/merge_fingers.py) through the cell's extracted key. It ran the full incremental conversion
    at tt in 309 s against 293 s on the schematic and gave the same word. An earlier measurement of 4.3

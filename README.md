@@ -122,7 +122,8 @@ sources. Its planted layout fault, a Ci1 unit wired to the other side, fails LVS
 The project adds rows of its own for the parts the specification leaves to the design. The rows of
 the excursion and of the bootstrapped switch run at both ends of supply and temperature at tt,
 ss_hot and ff_cold (ss_cold at those ends is the same point as ss_hot), 12 points, and the table
-gives the worst of them. All are schematic figures.
+gives the worst of them. The clock generator, comparator and bootstrapped-switch rows are schematic
+figures, and the incremental rows come from the whole circuit with the extracted integrator1.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
