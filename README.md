@@ -189,8 +189,9 @@ An incremental word D after N cycles gives the input as 2 D / (N (N - 1)) times 
 
 The project needs `signoff`, the sign-off command installed on these machines, and ngspice 45, Icarus
 Verilog, the OpenROAD flow scripts in `$FLOW_HOME` and the SKY130 kit in `$PDK_ROOT`, all found on
-PATH. Only a run whose last line is SIGNOFF PASS is signed off. CI's run now ends with SIGNOFF OPEN, which means every
-failing item is listed in `signoff/pending`, so this revision is not signed off.
+PATH. Only a run whose last line is SIGNOFF PASS is signed off. In CI signoff/integrator1.toml ends
+with SIGNOFF PASS, and signoff/alster.toml ends with SIGNOFF OPEN, which means every failing item is
+listed in `signoff/pending`, so this revision is not signed off.
 
 On a fresh machine these two commands do all the set-up:
 
@@ -204,10 +205,11 @@ CI.
 
 ## Run time
 
-The whole `.ci/run` in a fresh clone with an empty HOME took 41 min of wall time and 194 min of CPU
-time (193 min user, 1.5 min system, as `.ci/run` prints them) on an 8-core machine of this project.
+The whole `.ci/run` in a fresh clone with an empty HOME took 37 min of wall time and 180 min of CPU
+time (178.7 min user, 1.3 min system, as `.ci/run` prints them) on an 8-core machine of this project.
+An earlier run of the same benches took 41 min and 194 min.
 This is past the 150 min of CPU that CI may take, so that a 2-core machine finishes within CI's
-120 min, and is listed in signoff/pending. The largest shares, from the run folders' times, were the
+120 min, and is listed in signoff/pending. The largest shares, from the run folders' times in the earlier run, were the
 120 offset samples (37 min), the four incremental conversions (34 min), the 16 comparator runs
 (26 min), the sigma-delta run (23 min, the longest single job), the four start-up runs (22 min,
 and as much again for the integrator2 fault) and the 12 bootstrapped-switch runs (16 min).
