@@ -1,0 +1,130 @@
+import argparse
+import json
+import math
+import os
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+# run as a file (python3 model/run.py) as well as a module
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from model import figures, modulator  # noqa: E402
+from model.parameters import Corner, ParameterError  # noqa: E402
+
+MISMATCH_SEED = 1
+NOISE_SEED = 2
+
+RECORD = 2 ** 16
+WARMUP = 1024
+TONE_HZ = 2.5e3
+AMPLITUDES_DBFS = (-40, -30, -20, -15, -12, -10, -8, -6, -5, -4, -3, -2, -1.5, -1, -0.5, 0)
+FULL_SCALE_V = 1.0
+
+INL_CYCLES = 512
+INL_LEVELS = 1025
+LSB_V = 2.0 / 2 ** 14
+AGREEMENT_CYCLES = 128
+AGREEMENT_V = 0.4
+
+
+def read_corner(path, name):
+    with open(path) as handle:
+        table = json.load(handle)
+    if not isinstance(table, dict) or not table:
+        raise ParameterError(f"{path} holds no table of corners")
+    if name is None:
+        if len(table) != 1:
+            raise ParameterError(f"{path} holds corners {', '.join(sorted(table))}, name one with --corner")
+        name = next(iter(table))
+    if name not in table:
+        raise ParameterError(f"no corner {name} in {path}")
+    return name, Corner.from_figures(table[name])
+
+
+def figures_of(corner):
+    """Every printed figure of one corner, in order, with nothing printed until all are known."""
+    loop = modulator.Loop.from_corner(corner, mismatch_seed=MISMATCH_SEED)
+    lines = []
+
+    # sigma-delta sweep, one pass over every amplitude
+    band_bins = RECORD // (2 * modulator.OSR)
+    tone_bin = figures.coherent_bin(TONE_HZ, modulator.CLOCK_HZ, RECORD)
+    amplitudes = FULL_SCALE_V * 10 ** (np.array(AMPLITUDES_DBFS) / 20)
+    record, run = modulator.sigma_delta(loop, amplitudes, RECORD, tone_bin, WARMUP, noise_seed=NOISE_SEED)
+    sndr = figures.sndr_db(record, tone_bin, band_bins)
+    index, best = figures.peak(sndr)
+    if index == len(sndr) - 1:
+        raise figures.MeasurementError("the SNDR peaks at the largest amplitude, so the sweep does not bracket it")
+    lines.append(("sd_peak_sndr_db", best))
+    lines.append(("sd_peak_amplitude_dbfs", AMPLITUDES_DBFS[index]))
+    for dbfs, value in zip(AMPLITUDES_DBFS, sndr):
+        lines.append((f"sd_sndr_db_at_{dbfs:+g}_dbfs".replace("+", "p").replace("-", "m").replace(".", "_"), value))
+    lines.append(("sd_tone_hz", tone_bin * modulator.CLOCK_HZ / RECORD))
+    lines.append(("sd_x1_peak_v", float(run.x1_peak.max())))
+    lines.append(("sd_x2_peak_v", float(run.x2_peak.max())))
+
+    # incremental linearity, one conversion for each level
+    levels = np.linspace(-FULL_SCALE_V, FULL_SCALE_V, INL_LEVELS)
+    conversion = modulator.incremental(loop, levels, INL_CYCLES, noise_seed=NOISE_SEED + 1)
+    lines.append(("inc512_inl_lsb", figures.inl_lsb(levels, conversion.volts, LSB_V, "best-fit")))
+    lines.append(("inc512_inl_endpoint_lsb", figures.inl_lsb(levels, conversion.volts, LSB_V, "endpoint")))
+    lines.append(("inc512_x2_peak_v", float(conversion.x2_peak.max())))
+    # each level is one conversion, so its noise is in the figure above and left out of this one
+    quiet = modulator.Loop.from_corner(corner, mismatch_seed=MISMATCH_SEED, noise=False)
+    conversion = modulator.incremental(quiet, levels, INL_CYCLES)
+    lines.append(("inc512_inl_noiseless_lsb", figures.inl_lsb(levels, conversion.volts, LSB_V, "best-fit")))
+
+    # agreement point, like the transistor run: nominal capacitors and no noise
+    quiet = modulator.Loop.from_corner(corner, mismatch_seed=None, noise=False)
+    point = modulator.incremental(quiet, [AGREEMENT_V], AGREEMENT_CYCLES)
+    lines.append(("inc128_word", int(point.word[0])))
+    lines.append(("inc128_result_mv", float(point.volts[0]) * 1e3))
+    lines.append(("inc128_error_mv", abs(float(point.volts[0]) - AGREEMENT_V) * 1e3))
+
+    # in-band noise, input-referred
+    for name, power in loop.inband_noise(modulator.CLOCK_HZ / RECORD).items():
+        label = "_estimate" if name.startswith("ota") else ""
+        lines.append((f"inband_{name}_uv{label}", math.sqrt(power) * 1e6))
+
+    for name, value in lines:
+        if not math.isfinite(value):
+            raise figures.MeasurementError(f"{name} is not finite")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the modulator model at one corner")
+    parser.add_argument("parameters", help="JSON table of corners, each a table of block figures")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
+                        help="corner to run (default SIGNOFF_CORNER, or the only one in the file)")
+    args = parser.parse_args(argv)
+
+    start = time.process_time()
+    try:
+        name, corner = read_corner(args.parameters, args.corner)
+        lines = figures_of(corner)
+    except (OSError, ValueError) as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        return 1
+
+    print(f"model: corner {name}, capacitor mismatch seed {MISMATCH_SEED}, noise seed {NOISE_SEED}")
+    print(f"model: SNDR over {len(AMPLITUDES_DBFS)} amplitudes, {RECORD} samples, Blackman-Harris window, "
+          f"band 0 to {modulator.BAND_HZ / 1e3:g} kHz")
+    print(f"model: INL over {INL_LEVELS} DC levels at {INL_CYCLES} cycles against a best-fit line, "
+          f"1 LSB = {LSB_V * 1e6:.2f} uV, one conversion a level with its noise")
+    print("model: the OTA noise terms are estimates from .noise densities, since ngspice has no periodic "
+          "noise analysis, so every SNDR and INL figure below holds an estimate")
+    print("model: inc128 is taken with nominal capacitors and no noise, as the transistor run")
+    for field, value in corner.figures().items():
+        print(f"model.{field} = {value:g}")
+    for field, value in lines:
+        print(f"model.{field} = {value:.6g}")
+    print(f"model.cpu_s = {time.process_time() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
