@@ -59,6 +59,7 @@ end
 foreach n $probes
   save $n
 end
+* a 50 or 100 ps step misses the excursion peaks, 0.067 V against 0.073 V at tt, -40 C, 1.62 V
 tran 20p 620n
 let vh = 0.5 * v(vdd)[0]
 let gap12 = -1

@@ -59,7 +59,8 @@ xl2n x1n vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 .control
 set num_threads=1
 save x1p x1n
-tran 0.2n 4030n
+* a 1 ns step gave each of 30 samples at ff_cold within 13 uV of a 0.2 ns step
+tran 1n 4030n
 let x1 = v(x1p) - v(x1n)
 * x1 held at the end of phi1, before the first and after the eighth integration
 let ta = 10n + 12.5 * 195.3125n

@@ -64,6 +64,7 @@ if tstep > 0 and tend > tstep
   meas tran xbefore find x1 at=$&tstep
   meas tran x85 find x1 at=$&t85
   meas tran xfinal find x1 at=$&tfin
+  wrdata int1_settle_x1.txt x1 v(phi2d) v(phi2)
   let step = xfinal - xbefore
   let err = 100 * abs(x85 - xfinal) / abs(step)
   echo "error_pct = $&err"

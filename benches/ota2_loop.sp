@@ -146,6 +146,7 @@ foreach k 1 2 3 4
   let tc = (tvc*tic - 1) / (tvc + tic + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
+  wrdata ota2_loop_state$k tdb tph
   let tcdb = db(tc)
   let tcph = 180/pi*cph(tc)
 

@@ -41,18 +41,22 @@ cwx1n x1n vss 10f
 cwx2p x2p vss 8f
 cwx2n x2n vss 8f
 
+* KLU, the same settling figures in about three quarters of the time
+.option klu
+
 .control
 set num_threads=1
 option interp
 save v(x1p) v(x1n) v(x2p) v(x2n) v(vcm) i(vsup2)
-tran 1n 10u
+tran 1n 8u
 
 * the common mode is sampled 3 ns before each clock edge, where both phases have settled,
 * so the switching spikes of a few ns at each edge are not counted. Settled from the first
 * sample after the ramp from which every later sample is within 10 mV of vcm, with at least
-* 2 us of samples before the end of the run.
+* 2 us of samples before the end of the run. 8 us is the 1 us ramp, the 5 us limit and those
+* 2 us, so a figure within the limit is always printed.
 let tend = 1u
-let tstop = 10u
+let tstop = 8u
 let period = 195.3125n
 let cm1err = abs((v(x1p) + v(x1n))/2 - v(vcm))
 let cm2err = abs((v(x2p) + v(x2n))/2 - v(vcm))
@@ -60,7 +64,7 @@ let n = length(time)
 let first1 = -1
 let first2 = -1
 let k = 0
-while k < 52
+while k < 41
   foreach offset 7n 104.65625n
     let ts = $offset + k*period
     let idx = floor(ts/1n + 0.5)
@@ -85,7 +89,7 @@ while k < 52
   end
   let k = k + 1
 end
-let idx = floor((7n + 51*period)/1n + 0.5)
+let idx = floor((7n + 40*period)/1n + 0.5)
 let cm1 = ((v(x1p) + v(x1n))/2 - v(vcm))*1e3
 let cm2 = ((v(x2p) + v(x2n))/2 - v(vcm))*1e3
 let cm1end = cm1[idx]

@@ -335,3 +335,102 @@ Sinc3 word two bits late
    The decimator bench's sinc3 reference first took the newest bit into the filter. The cascade of
    registered accumulators delays the word by two bits, so the reference now ends two bits earlier.
    The filter's response is unchanged.
+
+Model and its block simulations
+-------------------------------
+
+Servo inductors stop a transient
+   The loop probes hold the amplifier's operating point with 1e12 H inductors from servos. A
+   transient with them stopped at its first step (timestep too small), and with 1 kH as well. The
+   slew decks (benches/model_ota1_slew.sp, model_ota2_slew.sp) hold the same network with 1 Gohm
+   servos, which a 200 ns step does not see, and the ac decks keep the inductors.
+
+Servos swapped by .if
+   A global parameter in an .if block of the probe, meant to swap the inductors for resistors in one
+   deck, made ngspice evaluate the kit's parameters before they were defined, and every device failed.
+   The slew runs are decks of their own instead.
+
+Slew rate read inside the feedthrough
+   A 0.4 V step at the amplifier's inputs moves its outputs by about a third of their excursion
+   within 0.3 ns through the network, so the 20 % point of a 20 to 80 % slope fell inside that jump.
+   The rate is read between the 50 and 75 % points.
+
+Comparator staircase too slow
+   Seventeen levels 2.5 uV apart at a 0.1 ns step took 2 min of CPU a corner. Eight levels 5 uV apart
+   at 0.2 ns take 49 s at ss_hot and still bracket the plus and minus 10 uV that the comparator bench
+   holds.
+
+SNDR peak at full scale
+   The first cut stopped whenever the SNDR peaked at the largest amplitude. A noise-limited loop does,
+   and its figure is then the SNDR at 0 dBFS, the largest input of the specification, so the bench now
+   prints it with the amplitude it is at.
+
+Second-integrator slips hide in the model
+   Slips in integrator2 that a fault could plant (its cascode bias diodes 4 to 10 times off, gain down
+   to 37 dB, swing clipped at 0.4 V) moved the 512-cycle INL by under 0.1 LSB and the SNDR by under
+   0.4 dB in the model at ss_hot, since the first integrator's gain shapes what the second adds. OTA
+   gain alone moves little either: OTA1 at 30 dB leaves the noiseless INL at 0.58 LSB, because a
+   leak is mostly a gain error that the best-fit line takes out. The planted model fault is therefore
+   in the first amplifier, where slewing and noise reach the figures (ss_hot with the fault: gain
+   42 dB, unity gain 15 MHz, slew 4.4 V/us a side, INL 6.5 LSB, SNDR 73.2 dB).
+
+Model fault in the schematic alone refused
+   The first model fault changed the nmos cascode diode in cells/ota1.spice only. signoff refused the
+   extracted integrator1 as no extraction of the patched cell, so the rows went unmeasured instead of
+   failing on a figure. The fault patches the layout script alike and rebuilds with make extract.
+
+Bench run time
+--------------
+
+Times below are ngspice CPU seconds for one run, from pairs run side by side where the machine was
+shared, since other jobs moved single timings by up to a third.
+
+Offset bench step
+   The offset bench's step went from 0.2 ns to 1 ns. Over 30 samples at ff_cold the 3-sigma bounds
+   moved from -2.8473 and +4.2079 mV to -2.8491 and +4.2074 mV, and no sample by more than 13 uV. The
+   nominal offset at tt moved from 0.1231 to 0.1229 mV. The 30 samples took 251 s against 541 s. A 2 ns
+   step saved only 0.5 s more a run and is not taken.
+
+Comparator step
+   The comparator bench runs at reltol 1e-6, which already keeps the step short at every edge, so its
+   20 ps step was raised to 100 ps. At tt and its four supply and temperature ends, at ss_cold and at
+   ss, 125 C and 1.98 V the decision times stayed within 0.5 ps, the excursion within 20 uV and no
+   decision was wrong. A run took 38 s against 75 to 80 s. A 200 ps step saved 7 s more and moved
+   the excursion by 10 uV, and KLU was slower, so neither is taken.
+
+Bootstrapped switch step
+   The switch bench's step went from 20 ps to 100 ps, also at reltol 1e-6. The stress rose from
+   2.03771 to 2.03787 V at ss, -40 C and 1.98 V and from 2.00551 to 2.00566 V at tt, -40 C and 1.98 V.
+   The sampled error at ff, 125 C and 1.62 V, 3.5 uV inside its limit, moved by 0.4 nV, the
+   turn-off time by 0.1 ps and the dip by 6 uV, and the gate figure did not move. A run took 28 to 38 s
+   against 58 to 77 s. A 200 ps step and KLU were no faster.
+
+Clock generator step (failed)
+   The clock generator bench runs at the default reltol 1e-4, where the step is not held short at the
+   edges. With 50 or 100 ps in place of 20 ps the excursion read 0.0666 or 0.0664 V against 0.0731 V
+   at tt, -40 C and 1.62 V, because the peaks fell between time points. The bench keeps 20 ps. KLU
+   made no difference to its small matrix.
+
+Start-up bench length and solver
+   The start-up run was cut from 10 to 8 us, which is the 1 us ramp, the 5 us limit and the 2 us of
+   settled samples the bench asks for, and it now uses KLU. The settling figures are unchanged at tt
+   (0.862 and 0.765 us) and at ss_cold (2.230 and 1.937 us). With the planted integrator2 refresh fault
+   the second common mode ends 379 mV off vcm at 8 us as at 10 us and no int2_cm_settle_us is
+   printed, so int2_cm_startup still fails as a missing figure. A run took 136 s at tt and 144 s at
+   ss_cold against 252 and 270 s, and the fault run 171 s against 229 s.
+
+Start-up bench step (failed)
+   A 4 ns largest step with interp gave 7960 output rows instead of one a nanosecond, so the index
+   arithmetic read the wrong samples and no settling figure was printed. With linearize in place of
+   interp the run took 201 s against 197 s, because truncation error, not the largest step, sets
+   the step.
+
+Incremental largest step (failed)
+   A 10 ns largest step in place of 5 ns gave the same word at tt (2602) and x1 and x2 after reset
+   within 2 uV, but took 373 s against 354 s. The step follows the clock edges, so the bench keeps 5 ns.
+
+Settling bench warm-up (failed)
+   Five periods of reset in place of ten moved the settling bench's overshoot at tt from 4.87 to
+   1.05 % and its error from 2.4e-4 to 4.0e-5 %, so the state at release was not the same and the
+   bench keeps ten. KLU there took 50 s against 57 s and moved the error to 2.6e-4 %. It saves about
+   half a minute in CI and is not taken.

@@ -163,7 +163,8 @@ class Loop:
             slew1=slew1, slew2=slew2,
             window=corner.window_ns * 1e-9,
             swing1=corner.ota1_swing_v, swing2=corner.ota2_swing_v,
-            offset=corner.comparator_offset_mv * 1e-3,
+            # a decision is high from the threshold up, so the offset added to the node is its negative
+            offset=-corner.comparator_threshold_uv * 1e-6,
             temperature=corner.temperature_c + 273.15,
             **terms,
         )

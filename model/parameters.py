@@ -33,7 +33,7 @@ class Corner:
     ota2_swing_v: float
     ota2_white_nv: float
     ota2_flicker_nv_1khz: float
-    comparator_offset_mv: float
+    comparator_threshold_uv: float
     temperature_c: float
     window_ns: float
     reference_v: float
@@ -69,7 +69,7 @@ class Corner:
 
     def check(self):
         positive = [name for name in self.names()
-                    if not name.endswith(("_nv", "_nv_1khz", "_offset_mv", "temperature_c"))]
+                    if not name.endswith(("_nv", "_nv_1khz", "_threshold_uv", "temperature_c"))]
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ParameterError(f"{name} must be positive, not {getattr(self, name)}")

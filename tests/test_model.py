@@ -32,7 +32,7 @@ PLAUSIBLE = {
     "ota2_gain_db": 60, "ota2_ugf_mhz": 200, "ota2_beta": 0.6,
     "ota2_slew_up_v_per_us": 22, "ota2_slew_down_v_per_us": 30, "ota2_swing_v": 0.8,
     "ota2_white_nv": 15, "ota2_flicker_nv_1khz": 100,
-    "comparator_offset_mv": 1, "temperature_c": 26.85, "window_ns": 85, "reference_v": 1.0,
+    "comparator_threshold_uv": 2.5, "temperature_c": 26.85, "window_ns": 85, "reference_v": 1.0,
 }
 
 
@@ -291,7 +291,7 @@ def test_parameters_from_figures():
     {"ota1_gain_db": None},
     {"window_ns": "85"},
     {"ota2_beta": True},
-    {"comparator_offset_mv": math.nan},
+    {"comparator_threshold_uv": math.nan},
     {"ota1_ugf_mhz": -200},
     {"ota1_beta": 1.2},
     {"ota1_white_nv": -1},
@@ -326,7 +326,7 @@ def short_run(monkeypatch):
 
 def printed(capsys):
     out = capsys.readouterr().out
-    return dict(line.split(" = ") for line in out.splitlines() if line.startswith("model.") and " = " in line)
+    return dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("model:"))
 
 
 def test_run_prints_figures_and_parameters(tmp_path, capsys, short_run):
@@ -334,11 +334,11 @@ def test_run_prints_figures_and_parameters(tmp_path, capsys, short_run):
     path.write_text(json.dumps({"tt": PLAUSIBLE, "ss_hot": dict(PLAUSIBLE, temperature_c=125)}))
     assert run.main([str(path), "--corner", "ss_hot"]) == 0
     found = printed(capsys)
-    assert 60 < float(found["model.sd_peak_sndr_db"]) < 100
-    assert 0 <= float(found["model.inc512_inl_lsb"]) < 2
-    assert float(found["model.temperature_c"]) == 125
+    assert 60 < float(found["sd_peak_sndr_db"]) < 100
+    assert 0 <= float(found["inc512_inl_lsb"]) < 2
+    assert float(found["temperature_c"]) == 125
     for name in PLAUSIBLE:
-        assert f"model.{name}" in found
+        assert name in found
 
 
 @pytest.mark.parametrize("text, argv", [
@@ -356,4 +356,4 @@ def test_run_bad_input_fails_without_figures(tmp_path, capsys, short_run, text, 
     if text is not None:
         path.write_text(text)
     assert run.main([str(path)] + argv) != 0
-    assert "model.sd_peak_sndr_db" not in capsys.readouterr().out
+    assert "sd_peak_sndr_db" not in capsys.readouterr().out

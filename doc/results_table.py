@@ -1,0 +1,168 @@
+import argparse
+import csv
+import math
+import pathlib
+import sys
+import tomllib
+
+HEADER = ["row", "where", "value", "unit", "netlist"]
+TYPICAL = "tt"
+
+EXTRACTED_INT1 = "extracted layout (integrator1), other blocks schematic"
+SOURCES = {
+    "model": "model",
+    "agreement": EXTRACTED_INT1,
+    "incremental": EXTRACTED_INT1,
+    "sd_mode": EXTRACTED_INT1,
+    "startup": EXTRACTED_INT1,
+    "int1_settle": EXTRACTED_INT1,
+    "int1_offset": "extracted layout (integrator1)",
+    "int1_step": "extracted layout (integrator1)",
+    "ota1_loop": "schematic",
+    "ota2_loop": "schematic",
+    "clockgen": "schematic",
+    "comparator": "schematic",
+    "bootswitch": "schematic",
+    "logic": "RTL in Icarus",
+    "flow": "decimator routed by the stock OpenROAD flow",
+}
+
+
+class TableError(ValueError):
+    pass
+
+
+def read_rows(config):
+    """Every [[spec]] row of a configuration and the files it includes, by name."""
+    rows = {}
+    pending = [pathlib.Path(config)]
+    seen = set()
+    while pending:
+        path = pending.pop()
+        if path.resolve() in seen:
+            continue
+        seen.add(path.resolve())
+        with open(path, "rb") as handle:
+            try:
+                table = tomllib.load(handle)
+            except tomllib.TOMLDecodeError as problem:
+                raise TableError(f"{path}: {problem}") from None
+        include = table.get("include", [])
+        # paths in a configuration are the project root's, where the script runs
+        pending += [pathlib.Path(name) for name in ([include] if isinstance(include, str) else include)]
+        for row in table.get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def read_values(path):
+    """(row, where, value, unit) of each line of a run's spec/values.csv, in order."""
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != HEADER:
+        raise TableError(f"{path}: the first line is not {','.join(HEADER)}")
+    values = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(HEADER) or not fields[0] or not fields[1]:
+            raise TableError(f"{path}, line {number}: expected {len(HEADER)} fields, got {fields}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise TableError(f"{path}, line {number}: {fields[2]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise TableError(f"{path}, line {number}: {fields[2]} is not finite")
+        values.append((fields[0], fields[1], value, fields[3]))
+    if not values:
+        raise TableError(f"{path} holds no values")
+    return values
+
+
+def margin(row, value):
+    """Distance inside the nearer limit, negative outside."""
+    bounds = [value - row["min"]] if "min" in row else []
+    bounds += [row["max"] - value] if "max" in row else []
+    if not bounds:
+        raise TableError(f"row {row['name']} has no limit")
+    return min(bounds)
+
+
+def corner_of(where):
+    return where.replace(",", " ").split()[0]
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        text = f"{number(row['min'])} to {number(row['max'])}{unit}"
+    elif "min" in row:
+        text = f"at least {number(row['min'])}{unit}"
+    else:
+        text = f"at most {number(row['max'])}{unit}"
+    return text + " (stretch)" * bool(row.get("stretch"))
+
+
+def summarise(rows, values):
+    """One line per row in the order of the run: figure, limit, typical, worst, where, source."""
+    grouped = {}
+    for name, where, value, unit in values:
+        if name not in rows:
+            raise TableError(f"row {name} is not in the configuration")
+        row = rows[name]
+        if unit != row.get("unit", ""):
+            raise TableError(f"row {name} is in {unit!r} in the run and in {row.get('unit', '')!r} in the configuration")
+        grouped.setdefault(name, []).append((where, value))
+
+    lines = []
+    for name, found in grouped.items():
+        row = rows[name]
+        bench = row["figure"].rpartition(".")[0]
+        if bench not in SOURCES:
+            raise TableError(f"row {name}: no source is known for bench {bench}")
+        typical = sorted(value for where, value in found if corner_of(where) == TYPICAL)
+        if not typical:
+            typical_text = ""
+        elif len(typical) == 1:
+            typical_text = number(typical[0])
+        else:
+            typical_text = f"{number(typical[0])} to {number(typical[-1])}"
+        worst_where, worst = min(found, key=lambda pair: margin(row, pair[1]))
+        lines.append([row.get("about") or name, limit_text(row), typical_text, number(worst), worst_where,
+                      SOURCES[bench]])
+    return lines
+
+
+def table(lines, command):
+    heading = ["Figure", "Limit", "Typical (tt)", "Worst", "Worst at", "Source"]
+    text = [f".. generated by {command}, do not edit", "", ".. list-table::", "   :header-rows: 1", ""]
+    for fields in [heading] + lines:
+        text.append(f"   * - {fields[0]}")
+        text += [f"     - {field}" if field else "     -" for field in fields[1:]]
+    return "\n".join(text) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="results table of a signoff run, in reStructuredText")
+    parser.add_argument("values", help="spec/values.csv of a signoff run or sim")
+    parser.add_argument("--config", default="signoff/alster.toml", help="configuration that holds the rows")
+    parser.add_argument("--out", help="file to write (default: standard output)")
+    args = parser.parse_args(argv)
+
+    command = "python3 doc/results_table.py " + " ".join(argv if argv is not None else sys.argv[1:])
+    try:
+        text = table(summarise(read_rows(args.config), read_values(args.values)), command)
+    except (OSError, KeyError, TableError) as problem:
+        print(f"results_table.py: {problem}", file=sys.stderr)
+        return 1
+    if args.out:
+        pathlib.Path(args.out).write_text(text)
+    else:
+        sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

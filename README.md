@@ -199,9 +199,12 @@ On a fresh machine these two commands do all the set-up:
     make test        # installs the Python packages and passes the unit tests
 
 `make layout` draws integrator1, `make extract` extracts it, `make BENCH` runs one bench at the typical
-corner (`CORNER=ss_cold` for another), `make logic` the decimator's self-checking bench, `make signoff`
-the whole sign-off as CI runs it, and `make incremental-full-scale` a conversion at +0.95 V, outside
-CI.
+corner (`CORNER=ss_cold` for another, `make model` and `make agreement` as well), `make logic` the
+decimator's self-checking bench and `make signoff` the whole sign-off as CI runs it. Outside CI,
+`make incremental-full-scale` runs a conversion at +0.95 V, `make agreement-inputs` the agreement of
+model and transistors at five other DC inputs, `make power-by-block` the supply current of each block,
+`make plots` the datasheet's curves and `make results-table` the datasheet's table from a sign-off
+run's values.
 
 ## Run time
 
@@ -213,3 +216,9 @@ This is past the 150 min of CPU that CI may take, so that a 2-core machine finis
 120 offset samples (37 min), the four incremental conversions (34 min), the 16 comparator runs
 (26 min), the sigma-delta run (23 min, the longest single job), the four start-up runs (22 min,
 and as much again for the integrator2 fault) and the 12 bootstrapped-switch runs (16 min).
+
+Since that run the offset bench takes a 1 ns step, the comparator and bootstrapped-switch benches a
+100 ps step and the start-up bench 8 us with KLU, with the same figures to within the tolerances in
+doc/design_notes.rst (Bench run time). Their runs took about half the CPU time before, the start-up
+runs 0.55 to 0.75 of it, which would take about 55 min off the shares above. CI has not been run
+with them yet.

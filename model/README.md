@@ -15,8 +15,8 @@ SIGNOFF_CORNER, or the only corner in the file.
 ## Loop
 
 In phi1 the summer and comparator decide v[n] = +1 when
-Cu u + C1 x1 + C2 x2 over the summer's total capacitance, plus the comparator offset, is at or above
-zero. A tie decides high. In phi2 each integrator moves toward
+Cu u + C1 x1 + C2 x2 over the summer's total capacitance is at or above the comparator's threshold.
+A tie decides high. In phi2 each integrator moves toward
 
     x1 target = leak1 x1 + gain1 (b1u (u + e1) - b1v Vref v)
     x2 target = leak2 x2 + gain2 b2 x1 + e2
@@ -37,7 +37,7 @@ feedback level, 1.25 times vrefp - vrefn.
 | OTA1 flicker (estimate) | e1, K/f with K = S(1 kHz) 1 kHz ((Cs1 + Cd1)/Cs1)^2 | flicker density |
 | kT/C and OTA2, second integrator | e2 at x2, the same forms with Cs2/Ci2 | temperature, OTA2 densities |
 | kT/C, summer | summing node, 2 kT over the summer's capacitance | temperature |
-| comparator offset | summing node | offset |
+| comparator threshold | summing node | threshold |
 
 ngspice has no periodic noise analysis, so the OTA's sampled thermal noise is its white density over
 the closed-loop noise bandwidth of the integrating phase, folded into fs/2. Every OTA noise figure is
@@ -54,7 +54,7 @@ an estimate and is printed with `_estimate` in its name.
 | ota1_swing_v, ota2_swing_v | V | differential peak output range |
 | ota1_white_nv, ota2_white_nv | nV/rtHz | white input-referred density, differential |
 | ota1_flicker_nv_1khz, ota2_flicker_nv_1khz | nV/rtHz | flicker part of the input-referred density at 1 kHz |
-| comparator_offset_mv | mV | offset at the summing node |
+| comparator_threshold_uv | uV | summing-node difference from which the decision is high |
 | temperature_c | C | corner temperature |
 | window_ns | ns | integration window, phi2d rising to phi2 falling |
 | reference_v | V | vrefp - vrefn |
@@ -63,7 +63,7 @@ an estimate and is printed with `_estimate` in its name.
 
 | Figure | Method |
 |---|---|
-| sd_peak_sndr_db | 16 amplitudes from -40 to 0 dBFS (1 V peak differential), coherent tone near 2.5 kHz, 65536 samples after 1024 of warm-up, 4-term Blackman-Harris window, band 0 to 20 kHz, highest SNDR of the sweep; the run fails if the peak is at 0 dBFS |
+| sd_peak_sndr_db | 16 amplitudes from -40 to 0 dBFS (1 V peak differential), coherent tone near 2.5 kHz, 65536 samples after 1024 of warm-up, 4-term Blackman-Harris window, band 0 to 20 kHz, highest SNDR of the sweep, with the amplitude it is at (a noise-limited loop peaks at 0 dBFS) |
 | inc512_inl_lsb | 1025 DC levels from -1 to +1 V, one 512-cycle conversion each with its noise, largest deviation from the best-fit line, 1 LSB = 2 V / 2^14 |
 | inc512_inl_noiseless_lsb | the same without noise |
 | inc128_result_mv | +0.4 V, 128 cycles, nominal capacitors and no noise, as the transistor run has them |
