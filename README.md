@@ -72,7 +72,10 @@ took about twice the CPU time for the same time steps.
 Every figure below comes from one run of `.ci/run` in a fresh clone (`signoff run signoff/alster.toml`).
 integrator1 is simulated from its extracted layout with merged fingers (capacitance only), and the
 other blocks from their schematics with estimated wire loads, on kit transistors and MIM capacitors.
-The Python model is not built yet. The limits of the first table are the specification's.
+The model rows come from the Python model (model/) with its parameters from block simulations at the
+same corner in the model bench. The limits of the first table are the specification's. The datasheet,
+doc/datasheet.rst, gives every row with its typical and worst value, the curves, power by block and
+area.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -88,14 +91,24 @@ The Python model is not built yet. The limits of the first table are the specifi
 | Second OTA CMFB phase margin | at least 55 deg | 70.8 | 71.1 | 72.5 | 71.4 | ota2_loop |
 | First integrator common-mode start-up | at most 5 us | 0.86 | 0.67 | 2.23 | 1.06 | startup (extracted integrator1) |
 | Second integrator common-mode start-up | at most 5 us | 0.76 | 0.76 | 1.94 | 0.76 | startup |
-| Peak SNDR, sigma-delta mode (model) | at least 78 dB | not built | | | | model |
-| INL, 512 cycles (model) | within 2 LSB | not built | | | | model |
-| Model against transistors at +0.4 V | within 1 mV | not built | | | | agreement |
+| Peak SNDR, sigma-delta mode (model) | at least 78 dB | 83.64 | 82.84 | 84.20 | 84.16 | model (model, OTA noise estimated) |
+| Peak SNDR, stretch (model) | at least 84 dB | 83.64 (missed) | 82.84 (missed) | 84.20 | 84.16 | model, gates nothing |
+| INL, 512 cycles, best-fit (model) | within 2 LSB | 0.53 | 0.67 | 0.53 | 0.53 | model (model, noise included) |
+| Model against transistors at +0.4 V | within 1 mV | 0.31 | 0.62 | 0.31 | 0.62 | agreement (whole circuit, extracted integrator1, and model) |
 
 The loop benches hold each OTA in phi1 with its loads, in early phi1 before the summer and Cs2
 connect, in phi2 without the summer, and in reset, and print the smallest margin. ota1_loop probes
 nodes inside integrator1 and stays on its schematic, so int1_settle also prints the step's overshoot
 as a check of the drawn OTA's margin.
+
+The model bench simulates each amplifier held in phi2 with its network (gain, unity-gain frequency,
+feedback factor, swing and .noise densities, schematic, since the probes sit inside the cell), its
+slew rate in a step, and the comparator's threshold and the integration window with the clock
+generator, then runs the model (model/README.md). The peak SNDR is the highest of 16 amplitudes up to
+0 dBFS, at -2 dBFS at ss_hot. In the agreement runs the transistors give word 2602 at tt and ss_cold
+and 2604 at ss_hot and ff_cold, the model 2600 at every corner. At tt and five other DC inputs from
+-0.9 to +0.8 V (`make agreement-inputs`, doc/runs/agreement_inputs_tt.txt, this revision) model and
+transistors differ by 0 to 0.31 mV.
 
 Extraction moves these figures against integrator1's schematic (the same benches with `--schematic`,
 or by hand where named):
@@ -147,13 +160,16 @@ figures, and the incremental rows come from the whole circuit with the extracted
 
 The decimator passes its self-checking bench in Icarus with no mismatch and no unknown output after
 reset (logic), and goes through the stock OpenROAD flow on sky130_fd_sc_hd with positive slack at slow
-and fast and no routing violation (flow). The planted decimator and integrator2 faults are caught.
+and fast and no routing violation (flow). The planted decimator, integrator2 and first-amplifier
+faults are caught. The last, a cascode bias diode ten times too wide in the schematic and the layout,
+takes the model's INL at 512 cycles to 6.5 LSB at ss_hot (run by hand on a patched copy).
 
 The first OTA's loop with x1 held at +-0.46 V (`make loop-at-swing`, doc/runs/ota1_loop_at_swing.txt,
 schematic, previous revision) keeps at least 66.3 deg of differential and 70.1 deg of common-mode
 margin at every corner. At the crossings of the specification's ranges (`make crossings`,
 doc/runs/crossings.txt, this revision, integrator1 extracted) every row of the seven block benches
-holds except the bootstrapped switch's stress, 2.072 V at ss with fast passives, -40 C and 1.98 V. An
+holds except the bootstrapped switch's stress, 2.072 V at ss with fast passives, -40 C and 1.98 V; that
+run predates the shorter steps of the comparator, switch and start-up benches. An
 incremental conversion at +0.95 V, outside CI (`make incremental-full-scale`, schematic, tt, previous
 revision), gave 949.8 mV, an error of 0.20 mV.
 
@@ -208,17 +224,12 @@ run's values.
 
 ## Run time
 
-The whole `.ci/run` in a fresh clone with an empty HOME took 37 min of wall time and 180 min of CPU
-time (178.7 min user, 1.3 min system, as `.ci/run` prints them) on an 8-core machine of this project.
-An earlier run of the same benches took 41 min and 194 min.
-This is past the 150 min of CPU that CI may take, so that a 2-core machine finishes within CI's
-120 min, and is listed in signoff/pending. The largest shares, from the run folders' times in the earlier run, were the
-120 offset samples (37 min), the four incremental conversions (34 min), the 16 comparator runs
-(26 min), the sigma-delta run (23 min, the longest single job), the four start-up runs (22 min,
-and as much again for the integrator2 fault) and the 12 bootstrapped-switch runs (16 min).
-
-Since that run the offset bench takes a 1 ns step, the comparator and bootstrapped-switch benches a
-100 ps step and the start-up bench 8 us with KLU, with the same figures to within the tolerances in
-doc/design_notes.rst (Bench run time). Their runs took about half the CPU time before, the start-up
-runs 0.55 to 0.75 of it, which would take about 55 min off the shares above. CI has not been run
-with them yet.
+The whole `.ci/run` in a fresh clone with an empty HOME took 31 min of wall time and 148 min of CPU
+time (147.2 min user, 1.3 min system, as `.ci/run` prints them) on an 8-core machine of this project,
+within the 180 min of CPU that lets a 2-core machine finish inside CI's 120 min. The model and
+agreement benches run on one thread and took 64 to 75 s and 431 to 502 s of wall time a corner, as
+their runs print it, about 5 and 31 min in all, and signoff's fault check, which reruns the three
+circuit and logic faults' rows, took 290 s. The offset bench's 1 ns step, the 100 ps
+steps of the comparator and bootstrapped-switch benches and the 8 us start-up run with KLU
+(doc/design_notes.rst, Bench run time) made room for them: the previous fresh-clone run, without the
+model, the agreement and the new fault, took 180 min of CPU and 37 min of wall time.

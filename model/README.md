@@ -45,19 +45,33 @@ an estimate and is printed with `_estimate` in its name.
 
 ## Parameters
 
-| Name | Unit | Meaning |
-|---|---|---|
-| ota1_gain_db, ota2_gain_db | dB | loaded DC gain |
-| ota1_ugf_mhz, ota2_ugf_mhz | MHz | loaded unity-gain frequency in phi2 |
-| ota1_beta, ota2_beta | | feedback factor in phi2, Ci over everything on the virtual ground |
-| ota1_slew_up_v_per_us, ota1_slew_down_v_per_us (and ota2) | V/us | slew rate of one output, rising and falling |
-| ota1_swing_v, ota2_swing_v | V | differential peak output range |
-| ota1_white_nv, ota2_white_nv | nV/rtHz | white input-referred density, differential |
-| ota1_flicker_nv_1khz, ota2_flicker_nv_1khz | nV/rtHz | flicker part of the input-referred density at 1 kHz |
-| comparator_threshold_uv | uV | summing-node difference from which the decision is high |
-| temperature_c | C | corner temperature |
-| window_ns | ns | integration window, phi2d rising to phi2 falling |
-| reference_v | V | vrefp - vrefn |
+The model bench (`python3 benches/model_bench.py model`, the command of the bench `model` in
+signoff/alster.toml) takes every parameter from block simulations at the same corner, through the
+corner's header and cell netlist, writes them to parameters.json in its run folder, and prints them
+as figures with the model's own. Any simulation that fails, stops early or leaves a figure out ends
+the bench with a non-zero exit and no figure. The agreement bench (`... agreement`) makes the same
+block simulations of its own.
+
+| Name | Unit | Meaning | Block simulation |
+|---|---|---|---|
+| ota1_gain_db, ota2_gain_db | dB | loaded DC gain | benches/model_ota1.sp, model_ota2.sp: ac at 10 Hz of the amplifier held in phi2 with its network (ota1_probe, ota2_probe) |
+| ota1_ugf_mhz, ota2_ugf_mhz | MHz | loaded unity-gain frequency in phi2 | the same ac run |
+| ota1_beta, ota2_beta | | feedback factor in phi2, Ci over everything on the virtual ground | virtual ground over output at 100 kHz in the same run |
+| ota1_slew_up_v_per_us, ota1_slew_down_v_per_us (and ota2) | V/us | slew rate of one output, rising and falling | model_ota1_slew.sp, model_ota2_slew.sp: a 0.4 V step at the amplifier's inputs, slope between the 50 and 75 % points |
+| ota1_swing_v, ota2_swing_v | V | differential output at which the loaded DC gain has fallen 20 dB below its value at 0.1 V | the ac run repeated with the output held at 0.1 to 1.6 V |
+| ota1_white_nv, ota2_white_nv | nV/rtHz | white input-referred density, differential | .noise at 1 MHz, the amplifier's devices only, thermal part, over the closed-loop gain from the input |
+| ota1_flicker_nv_1khz, ota2_flicker_nv_1khz | nV/rtHz | flicker part of the input-referred density at 1 kHz | .noise at 1 kHz, the devices' flicker parts |
+| comparator_threshold_uv | uV | summing-node difference from which the decision is high | benches/model_comparator.sp: eight levels 5 uV apart on the summing nodes, x1 and x2 at zero, clocked by the clock generator |
+| temperature_c | C | corner temperature | the corner |
+| window_ns | ns | integration window, phi2d rising to phi2 falling | the same comparator run |
+| reference_v | V | vrefp - vrefn | the corner |
+
+The amplifiers are simulated from their schematics (cells/ota1.spice and the network of
+cells/int1_network.spice, and integrator2's cell), because the probes break the loop inside the cell.
+The whole-circuit runs use the extracted integrator1. .noise runs on the default solver, since KLU
+breaks it, and counts only the amplifier's devices, as the switches' noise is the kT/C term. Gain
+compression below the swing is not modelled: the feedforward topology keeps the signal out of the
+integrators, which carry mostly quantization noise.
 
 ## Figures
 
@@ -81,3 +95,16 @@ Results of the ideal loop (tests/test_model.py):
 
 The incremental and sinc3 words of the model equal those of `rtl/decimator.sv` under Icarus for the
 same bit stream.
+
+Results of the model bench at the four corners, from the fresh-clone CI run of this revision
+(`signoff run signoff/alster.toml`, bench model, parameters from the corner's block simulations):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| sd_peak_sndr_db | 83.64 | 82.84 | 84.20 | 84.16 |
+| inc512_inl_lsb | 0.53 | 0.67 | 0.53 | 0.53 |
+| agreement.difference_mv (bench agreement) | 0.31 | 0.62 | 0.31 | 0.62 |
+
+The OTA noise in these figures is an estimate. At ss_hot the in-band input-referred noise is
+19.7 uV of kT/C from the first integrator, and an estimated 22.7 uV of OTA1 thermal and 11.6 uV of
+OTA1 flicker noise.
