@@ -1,11 +1,15 @@
 import argparse
 import math
 import os
+import pathlib
 import re
 import sys
 
-WORD_BITS = 24
-SINC3_GAIN = 128 ** 3
+# the decimator's word width and its words in volts are the model's, so that the transistor runs
+# and the model read a word alike
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from model.modulator import WORD_BITS, incremental_volts, sinc3_volts  # noqa: E402,F401
+
 FEEDBACK_RATIO = 1.25
 
 
@@ -79,15 +83,6 @@ def words(changes, prefix="q", valid="qvalid"):
             result.append(unsigned - (1 << WORD_BITS) if bits[-1] == "1" else unsigned)
         previous = value
     return result
-
-
-def incremental_volts(word, cycles, feedback_v):
-    """Input estimate of one incremental conversion: 2 D / (N (N - 1)) of the feedback level."""
-    return feedback_v * 2.0 * word / (cycles * (cycles - 1))
-
-
-def sinc3_volts(word, feedback_v):
-    return feedback_v * word / SINC3_GAIN
 
 
 def feedback_level():

@@ -19,8 +19,6 @@ from model.parameters import Corner, ParameterError  # noqa: E402
 
 # the differential output level at which the loaded gain has fallen this far is the swing
 SWING_DROP_DB = 20.0
-AGREEMENT_V = 0.4
-AGREEMENT_CYCLES = 128
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # an amplifier device's whole onoise, and its flicker part
@@ -252,7 +250,7 @@ def block_parameters(env):
 
 def agreement_input(env):
     """+0.4 V, or the input that a run outside CI sets with --at vin=..."""
-    text = env.get("SIGNOFF_VIN", str(AGREEMENT_V))
+    text = env.get("SIGNOFF_VIN", str(model_run.AGREEMENT_V))
     if not re.fullmatch(NUMBER, text) or not -1 <= float(text) <= 1:
         raise BlockError(f"input {text!r} is not a differential voltage within full scale")
     return float(text)
@@ -272,7 +270,7 @@ def transistor_result(env, volts):
     if abs(applied - volts) > 1e-6:
         raise BlockError(f"{deck}: input {applied} V, not {volts} V")
     level = conversion.feedback_level()
-    return found[0], conversion.incremental_volts(found[0], AGREEMENT_CYCLES, level) * 1e3
+    return found[0], float(modulator.incremental_volts(found[0], model_run.AGREEMENT_CYCLES, level)) * 1e3
 
 
 def main(argv=None):

@@ -59,8 +59,8 @@ def peak(values):
     return index, float(values[index])
 
 
-def inl_lsb(inputs, results, lsb, line="best-fit"):
-    """Largest absolute deviation of results from a straight line, in LSB.
+def inl_deviation(inputs, results, lsb, line="best-fit"):
+    """Deviation of results from a straight line at each point, in LSB.
 
     line is "best-fit" (least squares over every point) or "endpoint" (through the first and last).
     """
@@ -79,5 +79,9 @@ def inl_lsb(inputs, results, lsb, line="best-fit"):
         intercept = results[0] - slope * inputs[0]
     else:
         raise MeasurementError(f"unknown line {line!r}")
-    deviation = results - (slope * inputs + intercept)
-    return float(np.max(np.abs(deviation)) / lsb)
+    return (results - (slope * inputs + intercept)) / lsb
+
+
+def inl_lsb(inputs, results, lsb, line="best-fit"):
+    """Largest absolute deviation of results from a straight line, in LSB."""
+    return float(np.max(np.abs(inl_deviation(inputs, results, lsb, line))))

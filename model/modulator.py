@@ -342,6 +342,7 @@ def sinc3_words(decisions):
 
 
 def incremental_volts(word, cycles, level):
+    """Input estimate of an incremental conversion, 2 D / (N (N - 1)) of the feedback level."""
     return level * 2.0 * np.asarray(word) / (cycles * (cycles - 1))
 
 

@@ -61,17 +61,32 @@ def agreement_point(corner, volts=AGREEMENT_V):
     return modulator.incremental(quiet, [volts], AGREEMENT_CYCLES)
 
 
+def sd_sweep(loop):
+    """Bit streams of the amplitude sweep, the loop's run, the tone's bin and the SNDR of each amplitude."""
+    band_bins = RECORD // (2 * modulator.OSR)
+    tone_bin = figures.coherent_bin(TONE_HZ, modulator.CLOCK_HZ, RECORD)
+    amplitudes = FULL_SCALE_V * 10 ** (np.array(AMPLITUDES_DBFS) / 20)
+    record, result = modulator.sigma_delta(loop, amplitudes, RECORD, tone_bin, WARMUP, noise_seed=NOISE_SEED)
+    return record, result, tone_bin, figures.sndr_db(record, tone_bin, band_bins)
+
+
+def inl_sweep(corner):
+    """DC levels across full scale and their 512-cycle conversions, with noise and without."""
+    levels = np.linspace(-FULL_SCALE_V, FULL_SCALE_V, INL_LEVELS)
+    loop = modulator.Loop.from_corner(corner, mismatch_seed=MISMATCH_SEED)
+    noisy = modulator.incremental(loop, levels, INL_CYCLES, noise_seed=NOISE_SEED + 1)
+    # each level is one conversion, so its noise is in the first figure and left out of the second
+    quiet = modulator.Loop.from_corner(corner, mismatch_seed=MISMATCH_SEED, noise=False)
+    return levels, noisy, modulator.incremental(quiet, levels, INL_CYCLES)
+
+
 def figures_of(corner):
     """Every printed figure of one corner, in order, with nothing printed until all are known."""
     loop = modulator.Loop.from_corner(corner, mismatch_seed=MISMATCH_SEED)
     lines = []
 
     # sigma-delta sweep, one pass over every amplitude
-    band_bins = RECORD // (2 * modulator.OSR)
-    tone_bin = figures.coherent_bin(TONE_HZ, modulator.CLOCK_HZ, RECORD)
-    amplitudes = FULL_SCALE_V * 10 ** (np.array(AMPLITUDES_DBFS) / 20)
-    record, run = modulator.sigma_delta(loop, amplitudes, RECORD, tone_bin, WARMUP, noise_seed=NOISE_SEED)
-    sndr = figures.sndr_db(record, tone_bin, band_bins)
+    record, run, tone_bin, sndr = sd_sweep(loop)
     index, best = figures.peak(sndr)
     # a noise-limited loop peaks at full scale, the largest input the specification allows
     lines.append(("sd_peak_sndr_db", best))
@@ -83,15 +98,11 @@ def figures_of(corner):
     lines.append(("sd_x2_peak_v", float(run.x2_peak.max())))
 
     # incremental linearity, one conversion for each level
-    levels = np.linspace(-FULL_SCALE_V, FULL_SCALE_V, INL_LEVELS)
-    conversion = modulator.incremental(loop, levels, INL_CYCLES, noise_seed=NOISE_SEED + 1)
-    lines.append(("inc512_inl_lsb", figures.inl_lsb(levels, conversion.volts, LSB_V, "best-fit")))
-    lines.append(("inc512_inl_endpoint_lsb", figures.inl_lsb(levels, conversion.volts, LSB_V, "endpoint")))
-    lines.append(("inc512_x2_peak_v", float(conversion.x2_peak.max())))
-    # each level is one conversion, so its noise is in the figure above and left out of this one
-    quiet = modulator.Loop.from_corner(corner, mismatch_seed=MISMATCH_SEED, noise=False)
-    conversion = modulator.incremental(quiet, levels, INL_CYCLES)
-    lines.append(("inc512_inl_noiseless_lsb", figures.inl_lsb(levels, conversion.volts, LSB_V, "best-fit")))
+    levels, noisy, quiet = inl_sweep(corner)
+    lines.append(("inc512_inl_lsb", figures.inl_lsb(levels, noisy.volts, LSB_V, "best-fit")))
+    lines.append(("inc512_inl_endpoint_lsb", figures.inl_lsb(levels, noisy.volts, LSB_V, "endpoint")))
+    lines.append(("inc512_x2_peak_v", float(noisy.x2_peak.max())))
+    lines.append(("inc512_inl_noiseless_lsb", figures.inl_lsb(levels, quiet.volts, LSB_V, "best-fit")))
 
     point = agreement_point(corner)
     lines.append(("inc128_word", int(point.word[0])))

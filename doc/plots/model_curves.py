@@ -20,15 +20,6 @@ INL_LIMIT_LSB = 2
 SNDR_LIMIT_DB = 78
 
 
-def sweep(loop):
-    """SNDR at each of the model bench's amplitudes, and its bit stream, as model/run.py takes them."""
-    tone_bin = figures.coherent_bin(run.TONE_HZ, modulator.CLOCK_HZ, run.RECORD)
-    band_bins = run.RECORD // (2 * modulator.OSR)
-    amplitudes = run.FULL_SCALE_V * 10 ** (np.array(run.AMPLITUDES_DBFS) / 20)
-    record, _ = modulator.sigma_delta(loop, amplitudes, run.RECORD, tone_bin, run.WARMUP, noise_seed=run.NOISE_SEED)
-    return record, figures.sndr_db(record, tone_bin, band_bins)
-
-
 def spectrum_dbfs(column):
     """Blackman-Harris windowed spectrum, 0 dBFS for a 1 V peak sine on a bin."""
     window = windows.blackmanharris(column.size, sym=False)
@@ -39,18 +30,11 @@ def spectrum_dbfs(column):
 
 def inl_curves(corner):
     """Deviation from the best-fit line in LSB at 512 cycles, with and without noise, as model/run.py takes them."""
-    levels = np.linspace(-run.FULL_SCALE_V, run.FULL_SCALE_V, run.INL_LEVELS)
+    levels, noisy, quiet = run.inl_sweep(corner)
     curves = {}
-    for label, noise, seed in (("with noise", True, run.NOISE_SEED + 1), ("noiseless", False, None)):
-        loop = modulator.Loop.from_corner(corner, mismatch_seed=run.MISMATCH_SEED, noise=noise)
-        volts = modulator.incremental(loop, levels, run.INL_CYCLES, noise_seed=seed).volts
-        slope, intercept = np.polyfit(levels, volts, 1)
-        deviation = (volts - (slope * levels + intercept)) / run.LSB_V
-        # the curve must give the model's own figure
-        largest = figures.inl_lsb(levels, volts, run.LSB_V, "best-fit")
-        if not np.isclose(np.abs(deviation).max(), largest, rtol=1e-9):
-            raise figures.MeasurementError("the INL curve disagrees with figures.inl_lsb")
-        curves[label] = (deviation, largest)
+    for label, conversion in (("with noise", noisy), ("noiseless", quiet)):
+        deviation = figures.inl_deviation(levels, conversion.volts, run.LSB_V, "best-fit")
+        curves[label] = (deviation, float(np.abs(deviation).max()))
     return levels, curves
 
 
@@ -126,7 +110,7 @@ def main(argv=None):
     try:
         name, corner = run.read_corner(args.parameters, args.corner)
         loop = modulator.Loop.from_corner(corner, mismatch_seed=run.MISMATCH_SEED)
-        record, sndr = sweep(loop)
+        record, _, _, sndr = run.sd_sweep(loop)
         peak_index, best = figures.peak(sndr)
         if peak_index == len(sndr) - 1:
             raise figures.MeasurementError("the SNDR peaks at the largest amplitude, so the sweep does not bracket it")
