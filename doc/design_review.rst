@@ -29,7 +29,8 @@ First review
        b1u 0.2, b1v 0.25, b2 0.4, a1 10, a2 12.5. The ideal loop then keeps x1 within 0.46 V and x2
        within 0.58 V.
      - incremental bench prints x1 and x2 peaks at every corner. ``make incremental-full-scale``
-       runs +0.95 V outside CI. inc512_inl over full scale needs the model, not built yet.
+       runs +0.95 V outside CI. inc512_inl over 1025 levels spanning full scale (model bench), 0.53
+       to 0.67 LSB in the fresh-clone CI run of this revision.
    * - R2
      - Phase margin taken only in the integrating phase. In phi1 and rst the feedback factor over the
        load is 1.5 to 2 times higher, and 55 deg in phi2 became 41 to 47 deg.
@@ -49,7 +50,8 @@ First review
      - serious
      - Budget from the simulated 1-bit loop. The model's known-answer test linearises the quantizer and
        reports the 1-bit loop beside it.
-     - model tests and sd_peak_sndr, not built yet
+     - tests/test_model.py (linearised 100.4 dB, 1-bit 86.2 dB) and sd_peak_sndr, 82.8 to 84.2 dB in
+       the fresh-clone CI run (model)
    * - R5
      - A 2 mV offset at 3 sigma needs a 330 um2 input pair, whose 1.45 pF on the virtual ground lowers
        the feedback factor to 0.62 and nearly doubles the OTA noise.
@@ -61,7 +63,7 @@ First review
      - Folding sinks of 100/2 um at 120 uA give 2.2 times the kT/C noise as flicker noise in band.
      - serious
      - Folding sinks at L of 6 um or more. OTA noise budgeted at 0.6 times the kT/C noise.
-     - OTA noise in the model bench, not built yet
+     - the model bench's .noise densities of OTA1 at every corner, and sd_peak_sndr (model)
    * - R7
      - A summer reset on phi2 fell inside the decision window while the ideal y is exactly zero on
        about one cycle in ten. A late decision applied the previous bit, and a NAND latch could raise dp
@@ -165,12 +167,14 @@ second review of the input pair.
      - The OTA redesigned for offset gives 74.4 dB at ss_hot (ota1_loop) and 72.9 dB at ff, 125 C and
        1.62 V (``make crossings``), both on the schematic. The gain is printed by ota1_loop at every
        corner, and the model will carry the corner's gain into inc512_inl.
-     - ota1_loop (dc_gain_db), inc512_inl once the model is built
+     - ota1_loop (dc_gain_db), and inc512_inl with ota1_gain_db from the model bench (74.4 dB at
+       ss_hot, schematic)
    * - D1
      - The top sources fell from 80 to 60 uA, so the rising output slews at about 22 V/us at ss_hot
        against the plan's 30 V/us a side. Settling still passes (8e-5 % at 85 ns).
      - minor
-     - None in the circuit. The model must slew with 60 and 80 uA, not 80 on both sides.
+     - None in the circuit. The model takes each side's own slew rate, 21.9 V/us rising and 20.6 V/us
+       falling at ss_hot in the model bench (schematic).
      - int1_settling at every corner
    * - D2
      - OTA1 noise at ss_hot is 1.46 times the kT/C noise against the plan's 0.6 (0.36 in band, 1.10 from
@@ -179,7 +183,9 @@ second review of the input pair.
      - minor
      - The model's OTA term is the sampled virtual-ground noise from .noise, not only the in-band
        integral, which reads 4 times low. Lower folding-sink gm is the way back toward 0.6.
-     - sd_peak_sndr and its stretch row, once the model is built
+     - sd_peak_sndr and its stretch row (model bench, fresh-clone CI run): 82.8 dB at ss_hot, with
+       an estimated 22.7 uV of OTA1 thermal and 11.6 uV of flicker noise in band against 19.7 uV of
+       kT/C
    * - D3
      - int1_settle released reset after two periods and int1_offset after one, while the summing nodes
        start at 0 V and close only 27 % of the gap to vcmi each period. The step was taken with the

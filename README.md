@@ -224,9 +224,10 @@ run's values.
 
 ## Run time
 
-The whole `.ci/run` in a fresh clone with an empty HOME took 31 min of wall time and 148 min of CPU
-time (147.2 min user, 1.3 min system, as `.ci/run` prints them) on an 8-core machine of this project,
-within the 180 min of CPU that lets a 2-core machine finish inside CI's 120 min. The model and
+The whole `.ci/run` in a fresh clone with an empty HOME took 33 min of wall time and 159 min of CPU
+time (157.8 min user, 1.5 min system, as `.ci/run` prints them) on an 8-core machine of this project,
+within the 180 min of CPU that lets a 2-core machine finish inside CI's 120 min. A run of the
+revision before, whose figures were the same in every row, took 31 and 148 min. The model and
 agreement benches run on one thread and took 64 to 75 s and 431 to 502 s of wall time a corner, as
 their runs print it, about 5 and 31 min in all, and signoff's fault check, which reruns the three
 circuit and logic faults' rows, took 290 s. The offset bench's 1 ns step, the 100 ps
