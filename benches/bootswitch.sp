@@ -68,9 +68,9 @@ xcsn3 vcm csn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * top plates to vcm in phi2d as in the first integrator, so each sample starts from vcm
 xmstnp csp phi2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as in integrator1
-xmstpp csp phi2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmstpp csp phi2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.7 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmstnn csn phi2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmstpn csn phi2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmstpn csn phi2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.7 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * stress edges and microvolt errors need a tighter relative tolerance than the default
 .option reltol=1e-6 vntol=1e-8

@@ -1,5 +1,5 @@
 incremental mode, whole circuit, 128 cycles at +0.4 V differential
-.param vin=0.4 mode=1
+.param vin=0.4 mode=1 chop_en=1
 .include $ROOT/cells/modulator.spice
 .include $ROOT/benches/whole_circuit.inc
 

@@ -1,4 +1,4 @@
-first integrator input-referred offset, zero input, dac driven on alternate cycles
+first integrator input-referred offset, unchopped and chopped, zero input, dac driven on alternate cycles
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -31,9 +31,19 @@ rdp dpsrc dp 50
 vdn dnsrc 0 pulse(0 {vdd} {10n + 2 * per + per/2 + 2n} 1n 1n {per/2 - 2.5n} {2 * per})
 rdn dnsrc dn 50
 
-* reset for twelve periods, so that the summing nodes reach vcmi before the window opens
-vrst rstsrc 0 pwl(0 {vdd} {10n + 12 * per} {vdd} {11n + 12 * per} 0)
+* reset for four periods, released as clk rises like the decimator's rst, so that the cell's
+* latch opens it inside phi1
+.param release={10n + 4 * per}
+vrst rstsrc 0 pwl(0 {vdd} {release} {vdd} {release + 1n} 0)
 rrst rstsrc rst 50
+
+* nine unchopped cycles, then + - - + + - - + from the decimator's clock edge; x1 is near zero
+* in every phi1 that flips the choppers, so that the chopped drift is the offset's residual and
+* the flip's own error, which grows with x1, is left to int1_settle
+vchop chopsrc 0 pwl(0 0 {release + 10 * per} 0 {release + 10 * per + 1n} {vdd} {release + 12 * per} {vdd}
++ {release + 12 * per + 1n} 0 {release + 14 * per} 0 {release + 14 * per + 1n} {vdd}
++ {release + 16 * per} {vdd} {release + 16 * per + 1n} 0)
+rchop chopsrc chop 50
 
 * zero differential input through 100 ohm per side and kit sampling switches
 rinp vcm vinp 100
@@ -45,7 +55,7 @@ xspp vinp phi1db csp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=
 xsnn vinn phi1d csn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.175 pd=11.16 ps=16.74
 xspn vinn phi1db csn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-xdut vdd vss csp csn x1p x1n vrefp vrefn vcm ibias phi1 phi1d phi2 phi2d dp dn rst integrator1
+xdut vdd vss csp csn x1p x1n vrefp vrefn vcm ibias phi1 phi1d phi2 phi2d dp dn rst chop integrator1
 
 * next stage and summer, 0.2 pf each per side
 xl1p x1p vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -60,18 +70,44 @@ xl2n x1n vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 set num_threads=1
 save x1p x1n
 * a 1 ns step gave each of 30 samples at ff_cold within 13 uV of a 0.2 ns step
-tran 1n 4030n
+tran 1n 4230n
 let x1 = v(x1p) - v(x1n)
-* x1 held at the end of phi1, before the first and after the eighth integration
-let ta = 10n + 12.5 * 195.3125n
-let tb = 10n + 20.5 * 195.3125n
-let xa = -1000
+* x1 at the end of phi1: the first phi1 of the conversion, after the eight unchopped cycles, and
+* as the chopped sequences begin and end
+let t0 = 10n + 4.5 * 195.3125n
+let t8 = 10n + 12.5 * 195.3125n
+let t9 = 10n + 13.5 * 195.3125n
+let t17 = 10n + 21.5 * 195.3125n
+let tb = 10n + 14 * 195.3125n - 3n
+let ta = 10n + 14.5 * 195.3125n
+let x0 = -1000
+let x8 = -1000
+let x9 = -1000
+let x17 = -1000
 let xb = -1000
-meas tran xa find x1 at=$&ta
+let xa = -1000
+meas tran x0 find x1 at=$&t0
+meas tran x8 find x1 at=$&t8
+meas tran x9 find x1 at=$&t9
+meas tran x17 find x1 at=$&t17
 meas tran xb find x1 at=$&tb
-if xa > -1000 and xb > -1000
-let offs = 1000 * (xb - xa) / 8 / 0.2
+meas tran xa find x1 at=$&ta
+if x0 > -1000 and x8 > -1000 and x9 > -1000 and x17 > -1000 and xb > -1000 and xa > -1000
+* input-referred through Cs1/Ci1 = 0.2
+let offs = 1000 * (x8 - x0) / 8 / 0.2
+* x1 reads the amplifier's offset at its outputs, with the chopper's sign. The first flip, straight
+* to crossed with x1 near zero, moves x1 by twice that reading, so the reset release's own charge
+* step is x0 less the straight reading. A 128-cycle conversion weighs that step by 2 / (0.2 (128 - 1))
+* and the drift over whole sequences fully.
+let shift = -(xa - xb) / 2
+let release = x0 - shift
+let chopped = 1000 * ((x17 - x9) / 8 / 0.2 + 2 * release / (0.2 * 127))
+let release_mv = 1000 * release
+let shift_mv = 1000 * shift
 echo "offset_mv = $&offs"
+echo "chopped_mv = $&chopped"
+echo "release_x1_mv = $&release_mv"
+echo "output_offset_mv = $&shift_mv"
 end
 .endc
 .end

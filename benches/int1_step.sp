@@ -30,6 +30,10 @@ rp2d p2dsrc phi2d 50
 vrst rstsrc 0 pwl(0 {vdd} {10n + 4 * per} {vdd} {11n + 4 * per} 0)
 rrst rstsrc rst 50
 
+* chop held low, the straight state
+vchop chopsrc 0 0
+rchop chopsrc chop 50
+
 * dn high, so the dac adds 0.25 V to the 0.25 V from the input
 vdp dpsrc 0 0
 rdp dpsrc dp 50
@@ -46,7 +50,7 @@ xspp vinp phi1db csp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=
 xsnn vinn phi1d csn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.175 pd=11.16 ps=16.74
 xspn vinn phi1db csn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-xdut vdd vss csp csn x1p x1n vrefp vrefn vcm ibias phi1 phi1d phi2 phi2d dp dn rst integrator1
+xdut vdd vss csp csn x1p x1n vrefp vrefn vcm ibias phi1 phi1d phi2 phi2d dp dn rst chop integrator1
 
 * next stage and summer, 0.2 pf each per side
 xl1p x1p vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

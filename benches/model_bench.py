@@ -19,6 +19,12 @@ from model.parameters import Corner, ParameterError  # noqa: E402
 
 # the differential output level at which the loaded gain has fallen this far is the swing
 SWING_DROP_DB = 20.0
+# Ci of each amplifier as drawn, in F
+INTEGRATING_F = {name: modulator.CAPACITORS[ci][0] * modulator.CAPACITORS[ci][1] * 1e-12
+                 for name, ci in (("ota1", "ci1"), ("ota2", "ci2"))}
+# a dominant pole's -3 dB point, and how far the response may stray from one pole a decade past it
+POLE_DB = 10 * math.log10(2)
+ONE_POLE_DB = 0.5
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # an amplifier device's whole onoise, and its flicker part
@@ -167,6 +173,65 @@ def amplifier_noise(vectors, gain_1k, gain_1meg):
     return math.sqrt(white) / gain_1meg * 1e9, math.sqrt(flicker) / gain_1k * 1e9
 
 
+def read_response(text, deck):
+    """Frequency and gain in dB from the deck's wrdata file, one point a line."""
+    frequency, gain = [], []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) != 2 or not all(re.fullmatch(NUMBER, field) for field in fields):
+            raise BlockError(f"{deck}: unreadable response line {line.strip()!r}")
+        frequency.append(float(fields[0]))
+        gain.append(float(fields[1]))
+    if len(frequency) < 3:
+        raise BlockError(f"{deck}: {len(frequency)} points in the response")
+    if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])) or frequency[0] <= 0:
+        raise BlockError(f"{deck}: response frequencies not positive and rising")
+    return frequency, gain
+
+
+def unity_gain(frequency, gain_db):
+    """Unity-gain frequency of the dominant pole, the DC gain times its -3 dB frequency.
+
+    The model settles each integrator as one pole, so it needs the gain-bandwidth product of the
+    dominant pole rather than the 0 dB crossing, which a zero or a second pole near it moves. The
+    first point is taken as DC, and the response must fall as one pole for a decade past -3 dB.
+    """
+    points = list(zip(frequency, gain_db))
+    if len(points) < 3 or not all(math.isfinite(f) and math.isfinite(g) for f, g in points):
+        raise BlockError("response too short or not finite")
+    dc = points[0][1]
+    corner = None
+    for (f0, g0), (f1, g1) in zip(points, points[1:]):
+        if g1 < dc - POLE_DB:
+            fraction = (g0 - (dc - POLE_DB)) / (g0 - g1)
+            corner = f0 * (f1 / f0) ** fraction
+            break
+    if corner is None:
+        raise BlockError(f"the gain does not fall {POLE_DB:.2f} dB up to {points[-1][0]:g} Hz")
+    if points[0][0] > corner / 10:
+        raise BlockError("the response starts less than a decade below its pole")
+
+    # one pole falls 20.04 dB at ten times its corner
+    past = [(f, g) for f, g in points if f >= 10 * corner]
+    if not past:
+        raise BlockError("the response ends within a decade of its pole")
+    f_past, g_past = past[0]
+    expected = dc - 10 * math.log10(1 + (f_past / corner) ** 2)
+    if abs(g_past - expected) > ONE_POLE_DB:
+        raise BlockError(f"gain {g_past:.2f} dB at {f_past:g} Hz, {expected:.2f} dB for one pole")
+    return 10 ** (dc / 20) * corner
+
+
+def feedback_factor(divider, input_f, ci_f):
+    """Ci over everything on the virtual ground, from the network's divider and the input capacitance.
+
+    The divider is Ci / (Ci + Cs + Cp of the network), so 1 / beta = 1 / divider + Cin / Ci.
+    """
+    if not 0 < divider < 1 or not input_f >= 0 or not ci_f > 0:
+        raise BlockError(f"no feedback factor from divider {divider}, input {input_f} F, Ci {ci_f} F")
+    return 1 / (1 / divider + input_f / ci_f)
+
+
 def swing(levels, drop_db=SWING_DROP_DB):
     """Differential output level at which the loaded gain is drop_db below its low-level value."""
     levels = sorted(levels)
@@ -192,9 +257,10 @@ def slew(log, deck):
 def amplifier(name, env):
     deck = f"model_{name}.sp"
     folder, log = simulate(deck, env)
-    found = figures(log, ("gain_db", "ugf_hz", "beta", "h_1k", "h_1meg"), deck)
+    found = figures(log, ("gain_db", "divider", "input_f", "h_1k", "h_1meg"), deck)
     try:
         vectors = read_raw((folder / "noise.raw").read_text())
+        response = read_response((folder / "gain.txt").read_text(), deck)
     except OSError as problem:
         raise BlockError(f"{deck}: {problem}") from None
     white, flicker = amplifier_noise(vectors, found["h_1k"], found["h_1meg"])
@@ -203,8 +269,8 @@ def amplifier(name, env):
     up, down = slew(simulate(slew_deck, env)[1], slew_deck)
     return {
         f"{name}_gain_db": found["gain_db"],
-        f"{name}_ugf_mhz": found["ugf_hz"] / 1e6,
-        f"{name}_beta": found["beta"],
+        f"{name}_ugf_mhz": unity_gain(*response) / 1e6,
+        f"{name}_beta": feedback_factor(found["divider"], found["input_f"], INTEGRATING_F[name]),
         f"{name}_slew_up_v_per_us": up,
         f"{name}_slew_down_v_per_us": down,
         f"{name}_swing_v": held,
@@ -235,11 +301,20 @@ def comparator(env):
     }
 
 
+def offsets(log, deck):
+    """The first integrator's input-referred offset and chopped residual, mV."""
+    found = figures(log, ("offset_mv", "chopped_mv"), deck)
+    return {"ota1_offset_mv": found["offset_mv"], "ota1_chopped_mv": found["chopped_mv"]}
+
+
 def block_parameters(env):
     values = {}
     values.update(amplifier("ota1", env))
     values.update(amplifier("ota2", env))
     values.update(comparator(env))
+    # integrator1 from the cell netlist, whose header has no mismatch in a command bench
+    deck = "int1_offset.sp"
+    values.update(offsets(simulate(deck, env)[1], deck))
     values["temperature_c"] = float(env["SIGNOFF_TEMP"])
     values["reference_v"] = float(env["SIGNOFF_VREFP"]) - float(env["SIGNOFF_VREFN"])
     corner = Corner.from_figures(values)
@@ -300,7 +375,8 @@ def main(argv=None):
         return 1
 
     print(f"{args.bench}: block simulations at {env['SIGNOFF_CORNER']}, amplifiers and networks from the "
-          f"schematic held in phi2, comparator and clock generator from the cell netlist")
+          f"schematic held in phi2, comparator, clock generator and the first integrator's offset from the "
+          f"cell netlist")
     for note in model_run.NOTES:
         print(f"{args.bench}: {note}")
     for name, value in corner.figures().items():

@@ -4,8 +4,9 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 .include $ROOT/benches/ota1_probe.inc
-* the amplifier and its network from the schematic, since the probes sit inside the cell
+* the amplifier, its choppers and its network from the schematic, since the probes sit inside the cell
 .include $ROOT/cells/ota1.spice
+.include $ROOT/cells/int1_chopper.spice
 .include $ROOT/cells/int1_network.spice
 
 * phi2 held, dp high, the summer and Cs2 off as the comparator parks from phi2d
@@ -22,8 +23,13 @@ let ad = db(od / (v(xa.gp) - v(xa.gn)))
 let fb = mag((v(xa.sump) - v(xa.sumn)) / od)
 let hcl = mag(od)
 meas ac gain_db find ad at=10
-meas ac ugf_hz when ad=0 fall=1
-meas ac beta find fb at=100k
+* the loaded gain for the unity-gain frequency of its dominant pole, read by the bench script
+wrdata gain.txt ad
+meas ac divider find fb at=100k
+* the loop holds the probe's amplifier side still, so the network's divider leaves out the
+* amplifier's input capacitance, which the bench script adds from the current into it
+let cin = imag((i(v.xa.vzp) - i(v.xa.vzn)) / (v(xa.gp) - v(xa.gn))) / (2 * pi * frequency)
+meas ac input_f find cin at=100k
 meas ac h_1k find hcl at=1k
 meas ac h_1meg find hcl at=1meg
 

@@ -3,8 +3,9 @@ first amplifier in the integrating phase for the model, slew rate of each output
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* the amplifier and its network from the schematic
+* the amplifier, its choppers and its network from the schematic
 .include $ROOT/cells/ota1.spice
+.include $ROOT/cells/int1_chopper.spice
 .include $ROOT/cells/int1_network.spice
 
 * phi2 held as in model_ota1.sp, with 1 gohm servos, since a transient stops at its first step on
@@ -16,7 +17,9 @@ rsrn srnsrc srefn 10
 vscm scmsrc 0 {vcm}
 rscm scmsrc scm 10
 isb vdd sbias 10u
-xsota vdd vss sgp sgn soutp soutn scmg svbcm svcmi sbias ota1
+xsota vdd vss sogp sogn sop son scmg svbcm svcmi sbias ota1
+* both choppers held straight
+xschop vdd vss sgp sgn sogp sogn sop son soutp soutn vdd vdd vss vss vss vdd int1_chopper
 xsnet vdd vss scsp scsn soutp soutn srefp srefn scm vss vss vdd vdd vdd vss vss ssump ssumn scmg svbcm svcmi int1_network
 vsp ssump sgp dc 0 pulse(0 0.2 10n 0.2n)
 vsn ssumn sgn dc 0 pulse(0 -0.2 10n 0.2n)

@@ -20,8 +20,13 @@ let ad = db(od / (v(xa.xn) - v(xa.xp)))
 let fb = mag((v(xa.gp) - v(xa.gn)) / od)
 let hcl = mag(od)
 meas ac gain_db find ad at=10
-meas ac ugf_hz when ad=0 fall=1
-meas ac beta find fb at=100k
+* the loaded gain for the unity-gain frequency of its dominant pole, read by the bench script
+wrdata gain.txt ad
+meas ac divider find fb at=100k
+* the loop holds the probe's amplifier side still, so the network's divider leaves out the
+* amplifier's input capacitance, which the bench script adds from the current into it
+let cin = imag((i(v.xa.vzp) - i(v.xa.vzn)) / (v(xa.xp) - v(xa.xn))) / (2 * pi * frequency)
+meas ac input_f find cin at=100k
 meas ac h_1k find hcl at=1k
 meas ac h_1meg find hcl at=1meg
 

@@ -5,9 +5,10 @@ vgnd vss 0 0
 
 .include $ROOT/benches/ota1_probe.inc
 
-* the amplifier and its network from the schematic, since the probes sit inside the cell; the
-* drawn integrator1 is judged in signoff/integrator1.toml
+* the amplifier, its choppers held straight and its network from the schematic, since the probes
+* sit inside the cell; the drawn integrator1 is judged in signoff/integrator1.toml
 .include $ROOT/cells/ota1.spice
+.include $ROOT/cells/int1_chopper.spice
 .include $ROOT/cells/int1_network.spice
 
 * x1 held by the servos, 0 in CI; the swing run outside CI sets it to +-0.46 V
@@ -31,6 +32,10 @@ xrst_dv vdd vss vdd vss vdd vdd vdd ota1_probe vd=1 xd={xdiff}
 xrst_di vdd vss vdd vss vdd vdd vdd ota1_probe id=1 xd={xdiff}
 xrst_cv vdd vss vdd vss vdd vdd vdd ota1_probe vc=1 xd={xdiff}
 xrst_ci vdd vss vdd vss vdd vdd vdd ota1_probe ic=1 xd={xdiff}
+
+* At ss the operating point of the reset state converges only with ten times the default gmin,
+* which moves no margin by more than 0.02 deg
+.option gmin=1e-11
 
 .control
 set num_threads=1

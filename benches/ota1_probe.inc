@@ -1,4 +1,4 @@
-* Tian probes on the amplifier inputs and on the common-mode control gate.
+* Tian probes on the amplifier inputs, ahead of the input chopper, and on the common-mode control gate.
 * The switched-capacitor network sets no dc level with its switches held, so 1e12 H
 * inductors from a servo hold the operating point of the clocked circuit (summing
 * nodes at the input common mode, and the common-mode control at vbcm plus the
@@ -15,7 +15,9 @@ rrn vrnsrc vrefn 10
 vcms vcmsrc 0 {vcm}
 rcm vcmsrc vcm 10
 ib vdd ibias 10u
-xota vdd vss gp gn outp outn cmcg vbcm vcmi ibias ota1
+xota vdd vss ogp ogn op on cmcg vbcm vcmi ibias ota1
+* both choppers held straight, the state of sigma-delta mode and of + in incremental mode
+xchop vdd vss gp gn ogp ogn op on outp outn vdd vdd vss vss vss vdd int1_chopper
 xnet vdd vss csp csn outp outn vrefp vrefn vcm p1 p1 p2 p2 vdd vss r sump sumn cmcn vbcm vcmi int1_network
 vzp sump gp dc 0 ac {vd/2}
 vzn sumn gn dc 0 ac {-vd/2}

@@ -39,15 +39,19 @@ rclock clk_src clk 50
 xclock vdd_clock 0 clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe clockgen
 xswitchp vdd_switchp 0 vinp csp phi1d phi1db bootswitch
 xswitchn vdd_switchn 0 vinn csn phi1d phi1db bootswitch
-xint1 vdd_int1 0 csp csn x1p x1n vrefp vrefn vcm ibias1 phi1 phi1d phi2 phi2d dp dn rstbuf integrator1
+xint1 vdd_int1 0 csp csn x1p x1n vrefp vrefn vcm ibias1 phi1 phi1d phi2 phi2d dp dn rstbuf chopbuf integrator1
 xint2 vdd_int2 0 x1p x1n x2p x2n vcm ibias2 phi1 phi1d phi2 phi2d rstbuf integrator2
 xcomp vdd_comp 0 vinp vinn x1p x1n x2p x2n vcm phi1d phi2d strobe dp dn comparator
 
-* reset buffer
+* reset and chop buffers
 xrstinvn rstb rst 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xrstinvp rstb rst vdd_reset vdd_reset sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 xrstbufn rstbuf rstb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrstbufp rstbuf rstb vdd_reset vdd_reset sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xchopinvn chopb chop 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xchopinvp chopb chop vdd_reset vdd_reset sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xchopbufn chopbuf chopb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xchopbufp chopbuf chopb vdd_reset vdd_reset sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 
 * wire loads
 cwx1p x1p 0 10f
@@ -59,16 +63,17 @@ cwcsn csn 0 5f
 cwdp dp 0 5f
 cwdn dn 0 5f
 cwrst rstbuf 0 10f
+cwchop chopbuf 0 5f
 
-* decimator in sigma-delta mode, conv_len 128, as in benches/whole_circuit.inc
+* decimator in sigma-delta mode, chop_en high, conv_len 128, as in benches/whole_circuit.inc
 vresetn rst_n 0 pwl(0 0 4n 0 5n {vdd})
 vhigh high 0 {vdd}
 vlow low 0 0
-atobits [clk rst_n low low low high low low low low low low low dp] [dclk drst_n dmode dlen9 dlen8 dlen7 dlen6 dlen5 dlen4 dlen3 dlen2 dlen1 dlen0 dv] tobits
+atobits [clk rst_n low high low low high low low low low low low low dp] [dclk drst_n dmode dchopen dlen9 dlen8 dlen7 dlen6 dlen5 dlen4 dlen3 dlen2 dlen1 dlen0 dv] tobits
 .model tobits adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-adecimator [dclk drst_n dmode dlen9 dlen8 dlen7 dlen6 dlen5 dlen4 dlen3 dlen2 dlen1 dlen0 dv] [q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qvalid qrst] decimator
+adecimator [dclk drst_n dmode dchopen dlen9 dlen8 dlen7 dlen6 dlen5 dlen4 dlen3 dlen2 dlen1 dlen0 dv] [q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qvalid qrst qchop] decimator
 .model decimator d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/decimator.vvp"]
-atopin [qrst] [rst] topin
+atopin [qrst qchop] [rst chop] topin
 .model topin dac_bridge(out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n)
 
 .option klu reltol=1e-3

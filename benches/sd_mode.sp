@@ -1,5 +1,5 @@
 sigma-delta mode, whole circuit, 392 cycles at -0.25 V differential
-.param vin=-0.25 mode=0
+.param vin=-0.25 mode=0 chop_en=1
 .include $ROOT/cells/modulator.spice
 .include $ROOT/benches/whole_circuit.inc
 

@@ -29,7 +29,7 @@ rrst rstsrc rst 100
 xclock vdd vss clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe clockgen
 xswitchp vdd vss vinp csp phi1d phi1db bootswitch
 xswitchn vdd vss vinn csn phi1d phi1db bootswitch
-xint1 vdd vss csp csn x1p x1n vrefp vrefn vcm ibias1 phi1 phi1d phi2 phi2d dp dn rst integrator1
+xint1 vdd vss csp csn x1p x1n vrefp vrefn vcm ibias1 phi1 phi1d phi2 phi2d dp dn rst vss integrator1
 xint2 vdd2 vss x1p x1n x2p x2n vcm ibias2 phi1 phi1d phi2 phi2d rst integrator2
 xcomp vdd vss vinp vinn x1p x1n x2p x2n vcm phi1d phi2d strobe dp dn comparator
 

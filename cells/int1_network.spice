@@ -90,38 +90,43 @@ xcin18 sump outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcin19 sump outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * bottom plates, input common mode in phi1 and summing node in phi2
-xmsbp1 botp phi1 vcmi vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low node, nmos alone
-xmsbn1 botn phi1 vcmi vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low node, nmos alone
-xmsbp2 botp phi2 sumn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ ron well under 1/gm
-xmsbn2 botn phi2 sump vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ ron well under 1/gm
+xmsbp1 botp phi1 vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low node, nmos alone
+xmsbn1 botn phi1 vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low node, nmos alone
+xmsbp2 botp phi2 sumn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ron well under 1/gm
+xmsbn2 botn phi2 sump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ron well under 1/gm
 
 * input top plates to vcm in phi2d
-xmstnp csp phi2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ low vt, vcm at 1.62 v
-xmstpp csp phi2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ low vt, vcm at 1.62 v
-xmstnn csn phi2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ low vt, vcm at 1.62 v
-xmstpn csn phi2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ low vt, vcm at 1.62 v
+* At ss and -40 C every low-vt nmos half at vcm is off and its gate is the pmos alone, whose
+* charge is then not cancelled; the two sides stay alike, so it is common mode.
+xmstnp csp phi2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ low vt, off at ss and -40 c
+xmstpp csp phi2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.7 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ long for 1 na at full scale, ff, 125 c
+xmstnn csn phi2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ low vt, off at ss and -40 c
+xmstpn csn phi2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.7 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ long for 1 na at full scale, ff, 125 c
 
 * dac top plates, vcm in phi1d, a reference in phi2d
-xmdcnp dacp phi1d vcm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low vt tgate
-xmdcpp dacp phi1db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ low vt tgate
-xmdcnn dacn phi1d vcm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low vt tgate
-xmdcpn dacn phi1db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ low vt tgate
+xmdcnp dacp phi1d vcm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low vt, off at ss and -40 c
+xmdcpp dacp phi1db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ low vt, alone at ss and -40 c
+xmdcnn dacn phi1d vcm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low vt, off at ss and -40 c
+xmdcpn dacn phi1db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ low vt, alone at ss and -40 c
 xmdrpp dacp dpb_g vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ lvt at 1.4 v, v = +1 takes x1 down
 xmdrnp dacp dn_g vrefn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ reference switch, 1.25 pf in ns
 xmdrpn dacn dnb_g vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ reference switch, 1.25 pf in ns
 xmdrnn dacn dp_g vrefn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ reference switch, 1.25 pf in ns
 
-* reset, summing nodes together, outputs to vcm and the control to vbcm
+* reset, summing nodes together and at vcmi, outputs to vcm and the control to vbcm
+* Without the two small switches to vcmi the summing nodes start at dc near 0 V and reach
+* vcmi only by charge sharing with Cs1 and Cd1, over some 30 periods.
 * Ci1 is not shorted across itself because its summing side sits at the input common
 * mode (0.24 to 0.63 V) and its output side at vcm. Reset also charges the sensing caps
 * to their final value, so the common-mode loop starts settled.
 xmrs sumn rst sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low node, nmos alone
-xmronp outp rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low vt tgate, holds the outputs at ss_cold
-xmropp outp rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ low vt tgate, holds the outputs at ss_cold
-xmronn outn rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low vt tgate, holds the outputs at ss_cold
-xmropn outn rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ low vt tgate, holds the outputs at ss_cold
-xmrcn cmc rst vbcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tgate, control 0.4 to 0.8 v
-xmrcp cmc rstb vbcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tgate, control 0.4 to 0.8 v
+xmrvp sump rst vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, common mode only
+xmrvn sumn rst vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, common mode only
+xmronp outp rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low vt, off at ss and -40 c
+xmropp outp rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ low vt, holds the outputs alone at ss_cold
+xmronn outn rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low vt, off at ss and -40 c
+xmropn outn rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ low vt, holds the outputs alone at ss_cold
+xmrcn cmc rst vbcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt, alone, vbcm is 0.4 to 0.8 v
 
 * switched-capacitor common-mode loop
 * Regular-vt refresh gates at vcm barely conduct at ss_cold, and the part-charged refresh
@@ -131,11 +136,11 @@ xccmp0 cmc outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ sensing cap, one un
 xccmn0 cmc outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 
 xcrp rcp rop sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ refresh cap, one unit
 xcrn rcn ron sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xmr1npo rop phi1 outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt, vcm at 1.62 v and -40 c
+xmr1npo rop phi1 outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt, off near vcm at ss and -40 c
 xmr1ppo rop phi1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr1npc rcp phi1 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmr1ppc rcp phi1b cmc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmr2npo rop phi2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt, vcm at 1.62 v and -40 c
+xmr2npo rop phi2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt, off near vcm at ss and -40 c
 xmr2ppo rop phi2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr2npc rcp phi2 vbcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmr2ppc rcp phi2b vbcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -268,6 +268,66 @@ Shorter reset in the offset bench (failed)
    the extracted cell moved from 0.12 to 0.46 mV at tt and from 0.14 to 0.61 mV at ff_cold, because
    the summing nodes had not yet reached vcmi when the window opened. The bench keeps twelve periods.
 
+Choppers
+--------
+
+Figures in this section are from the offset and settling benches on integrator1's schematic, run by
+hand with ``signoff sim`` at the corner named, unless a line says otherwise.
+
+Flip moved x1 with its value
+   With both choppers flipped at once a few nanoseconds into phi1, each flip moved x1 by 0.5 to
+   1.4 % of its value (3.6 mV at x1 = 0.25 V, tt), whichever way it flipped. Flips with x1 near zero
+   left no error, and ideal switches in place of the choppers left the same error, so the switches'
+   charge was not the cause. The currents into the pair's gates showed it: the flip came while the
+   loop was still settling from the charge that the common-mode refresh caps take from x1 as phi1
+   begins, and the gates carried their unsettled charge to the other summing node. The chop latch
+   now opens only after two very long-channel inverters have delayed phi1, so the flip starts 10 ns
+   (ff_cold) to 32 ns (ss_hot) into phi1. A flip at x1 = 0.5 V now moves x1 by 0.015 to 0.036 %.
+
+Choppers switched in one order (failed)
+   Before the cause above was found, the input chopper was opened before the output chopper and
+   closed after it, and then the other way round. The error of two sequences over eight cycles read
+   -3.3 and -8.5 mV referred to the input at tt, against +9.0 mV with both switched at once. The
+   first order is kept, since it parts the pair's gates from the summing nodes while the amplifier
+   is settled.
+
+Reset release read with the output offset
+   x1 after the first phi1 of a conversion holds the release's charge step and also the amplifier's
+   offset at its outputs, which takes the chopper's sign and cancels over + - - +. Counted whole, the
+   release term of the chopped residual had a sigma of 0.083 mV over 30 samples at tt. The offset
+   bench now takes the output offset from the first flip, made with x1 near zero, and weighs only
+   the charge step.
+
+Bottom-plate switches outside the choppers
+   The switches that take Cs1 and Cd1's bottom plates to vcmi and to the summing nodes lie outside
+   the choppers, so their charge mismatch stays. Halving them from 8/0.15 to 4/0.15 took the chopped
+   residual's sigma over 30 samples at tt from 0.072 to 0.050 mV and its lower 3-sigma bound from
+   -0.234 to -0.181 mV. Their share before the change was thus at least 0.05 mV of sigma.
+
+Summing nodes without a dc level
+   With reset shorting the summing nodes only to each other, they started near 0 V at the operating
+   point and reached vcmi over some 30 periods by charge sharing with Cs1 and Cd1. Two minimum
+   switches now tie them to vcmi in reset, so the offset bench needs four periods of reset instead of
+   twelve.
+
+Chopper gates mid-rail at the operating point
+   The chop latch is dynamic, so at dc its stored node floated and the chopper gates sat between
+   the rails, which shorted outp to outn through both output choppers. The incremental bench's
+   preset of x1 read 0.166 V instead of 0.44 V. An off NMOS now holds each latch node low at dc.
+
+Top-plate switch leakage
+   The low-Vt PMOS 20/0.35 that takes Cs1's top plate to vcm leaked 0.91 uA at ff, 125 C and 1.62 V
+   with 1.525 V on the plate, the settling bench's input beyond full scale. A regular-Vt PMOS cut that
+   to 25 pA but measured 11 Mohm at vcm at ss_cold, where the low-Vt NMOS beside it is off too, and
+   left 7.7 % of a 0.4 V input's charge on Cs1 in 85 ns. The switch is now a low-Vt PMOS 40/0.7,
+   which leaks 1 nA at full scale (1.4 V) and 27 nA at 1.525 V there and measures 3.0 kohm at vcm
+   at ss_cold.
+
+Reset switch on the common-mode control
+   The PMOS half of the transmission gate that resets the common-mode control to vbcm never
+   conducted over vbcm's 0.4 to 0.8 V, and the regular-Vt NMOS measured 304 kohm at 0.8 V at ss_cold.
+   The PMOS is gone and the NMOS is low-Vt.
+
 First integrator layout
 -----------------------
 

@@ -270,3 +270,138 @@ would, and the clockgen, comparator and bootswitch benches were run at ff_cold w
      - moderate
      - Every pending row and review entry was rewritten against the files of this revision.
      - signoff/pending, this document
+
+Review of the chopping plan
+---------------------------
+
+The chopping plan and the rebuilt bootstrapped switch were read with the as-built cells, logic,
+benches and recorded runs, and their cases worked by hand. The runs named in the last column cover
+each case in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The classic bootstrapped switch puts about 2.6 V across its discharge cascode at turn-off and
+       2.93 V from drain to a body at vss for all of phi1d at 1.98 V.
+     - serious
+     - Not in this revision; the rebuilt switch is the next work item.
+     - open, signoff/pending (bootswitch_stress, bootswitch_wells)
+   * - H2
+     - rst opening with the summing nodes shorted takes the offset times the summing-node
+       capacitance out of Ci1 in state +, and at ss_cold rst opened inside phi2.
+     - moderate
+     - integrator1 latches rst in phi1, so the reset opens early in phi1. int1_offset reads the
+       release's charge step, less the amplifier's output offset, and weighs it as a 128-cycle
+       conversion does. The model carries the release term.
+     - int1_chopped_offset, every corner
+   * - H3
+     - A chop sequence one cycle late (+ + - -) leaves 2/(N - 1) of the offset.
+     - moderate
+     - chop is taken from the next count. The decimator bench checks c = + on the first accumulated
+       bit, the sequence on every bit and a zero weighted sum at 128 cycles.
+     - logic_failures, planted fault tests/faults/decimator_chop_slip.patch
+   * - H4
+     - The bottom-plate switches lie outside the choppers and leave about 0.11 mV of residual at 3
+       sigma.
+     - moderate
+     - Halved to 4/0.15. The chopped sigma over 30 samples at tt fell from 0.072 to 0.050 mV
+       (schematic, run by hand).
+     - int1_chopped_offset, every corner
+   * - H5
+     - A separate chopped offset run and a flip deck would take CI past its CPU budget.
+     - moderate
+     - One offset transient per sample (eight unchopped and eight chopped cycles after one reset),
+       four periods of reset instead of twelve, and the flip in the phi1 before int1_settle's step.
+     - CI wall and CPU time in the README
+
+Review of the drawn integrator1 and the model
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C16
+     - The offset window opened while the summing nodes were still 20 mV below vcmi, and the layout's
+       side-to-side differences (botp 202.8 against botn 212.6 fF, sumn 532.9 against sump 525.3 fF)
+       turned that into an offset.
+     - moderate
+     - Reset now ties the summing nodes to vcmi, so they start at their level. The layout balances
+       the two sides: botp and botn 209.3 fF each, sump 460.1 and sumn 461.3 fF (extraction of this
+       revision).
+     - int1_offset, the no-mismatch runs in the README
+   * - C17
+     - The means of schematic and extracted offsets differ by their draws, and the four corners are
+       one draw of 30 samples.
+     - moderate
+     - Said where the README gives the offset rows; views are compared without mismatch.
+     - README
+   * - C18
+     - The low-Vt PMOS top-plate switches leaked 0.84 uA at ff and 125 C with 1.525 V in.
+     - moderate
+     - A low-Vt PMOS 40/0.7, which leaks 1 nA at full scale and 27 nA at 1.525 V there (a deck of the
+       switch alone, run by hand).
+     - bootswitch_settle; int1_topplate_leak left the pending list
+   * - C19
+     - At ss and -40 C the low-Vt NMOS halves at vcm are off, and the PMOS resetting the
+       common-mode control never conducted.
+     - moderate
+     - Each comment now says where its device conducts; the control reset is a low-Vt NMOS alone.
+       Both sides stay alike.
+     - int1_offset, int1_chopped_offset
+   * - C20
+     - The model bench read ota2's unity-gain frequency highest at ss_cold and ota1's swing lower at
+       the higher supply.
+     - moderate
+     - The unity-gain frequency is now the dominant pole's gain-bandwidth product (a zero from Cs2's
+       6.2 kohm switches at ss_cold had moved the crossing), with a known-answer test. The swing
+       falls with supply in the circuit, since xmb5 runs in triode at 1.62 V and the cascode bias
+       follows vdd; the figure stands.
+     - tests/test_model_bench.py, model bench
+   * - C21
+     - Every transistor conversion erred positive by 0.13 to 0.76 mV.
+     - moderate
+     - Stated in the README for +0.4 V at tt, chopped and unchopped.
+     - incremental, agreement
+
+Review of the choppers as built
+-------------------------------
+
+The choppers depart from the plan in the flip's timing (late in phi1), the order of the two
+choppers, the reset ties to vcmi, the dynamic latches, the halved bottom-plate switches and the
+top-plate and control-reset switches. A reviewer who had no part in them read the changed plan with
+the specification and the cells, and ran copies of the decks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - With a regular-Vt PMOS top-plate switch (the first fix of C18) the switch at vcm measured
+       11 Mohm at ss_cold with its low-Vt NMOS off too, and a 0.4 V input left 7.7 % of its charge on
+       Cs1 after 85 ns; x1 fell 6 % short in the first integration at 5.12 MHz. int1_settle's 400 ns
+       phase hid it.
+     - serious
+     - The switch is a low-Vt PMOS 40/0.7 (3.0 kohm at vcm at ss_cold).
+     - inc128_error at ss_cold (the whole circuit at 5.12 MHz)
+
+Checked with no fault: the flip at 5.12 MHz with x1 near 0.5 V (0.013 % at ss_cold, 0.026 % at
+ff_cold, schematic), the flip's start and gate order, the decimator's sequence and its held states,
+the latches' single dc state and the reset ties' gate drive.

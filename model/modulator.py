@@ -28,6 +28,9 @@ CAPACITORS = {
 # the kit's cap_mim_m3_1 card draws dC/C with a sigma of 2.8 % over the square root of the area in um2
 MIM_MATCHING = 0.028
 
+# the offset bench weighs its chopped residual as a conversion of this length does
+RESIDUAL_CYCLES = 128
+
 
 def capacitors(seed=None):
     """Both sides of every capacitor in pF: nominal without a seed, else one draw for every unit."""
@@ -47,18 +50,58 @@ def mean_ratio(caps, top, bottom):
     return 0.5 * sum(t / b for t, b in zip(caps[top], caps[bottom]))
 
 
-def finite_gain(gain_db, beta, ci, cs_total):
-    """Leak and charge-transfer gain of a delaying SC integrator with a finite DC gain.
-
-    The feedback factor beta = Ci / (Ci + Cs + Cd + Cp) fixes the parasitic Cp on the virtual ground.
-    """
-    parasitic = ci / beta - ci - cs_total
-    if parasitic < 0:
+def parasitic(beta, ci, cs_total):
+    """Cp on the virtual ground from the feedback factor beta = Ci / (Ci + Cs + Cd + Cp)."""
+    value = ci / beta - ci - cs_total
+    if value < 0:
         raise ParameterError(f"feedback factor {beta} is above Ci / (Ci + Cs) = {ci / (ci + cs_total):.4f}")
+    return value
+
+
+def finite_gain(gain_db, beta, ci, cs_total):
+    """Leak and charge-transfer gain of a delaying SC integrator with a finite DC gain."""
+    cp = parasitic(beta, ci, cs_total)
     gain = 10 ** (gain_db / 20)
     denominator = 1 + 1 / (gain * beta)
-    leak = (1 + (ci + parasitic) / (ci * gain)) / denominator
+    leak = (1 + (ci + cp) / (ci * gain)) / denominator
     return leak, 1 / denominator
+
+
+def chop_sequence(cycles):
+    """Chopper state c[k] of accumulated bit k, +1 or -1, + - - + repeating from + on bit 0.
+
+    c[k] is +1 where k[0] xor k[1] is 0, so the decimator's chop output is (1 - c) / 2.
+    """
+    k = np.arange(cycles)
+    return np.where(((k ^ (k >> 1)) & 1) == 0, 1.0, -1.0)
+
+
+def offset_left(sequence):
+    """Part of a constant input-referred offset that a chopper sequence leaves in a word.
+
+    The word weighs the input of cycle k by N - 1 - k and reads it over N (N - 1) / 2, so an
+    offset c[k] Vos leaves 2 / (N (N - 1)) sum (N - 1 - k) c[k] of Vos.
+    """
+    sequence = np.asarray(sequence, dtype=float)
+    cycles = sequence.size
+    weights = cycles - 1 - np.arange(cycles)
+    return float(2 * (weights * sequence).sum() / (cycles * (cycles - 1)))
+
+
+def release_step(offset, cp, cs1, cd1, ci1):
+    """x1 at the start of a conversion from the first OTA's offset as rst opens in state +.
+
+    rst holds the summing nodes together. When it opens in phi1 the OTA sets them apart by its
+    own offset Vo = Vos Cs1 / (Cs1 + Cd1), and as only Ci1 and Cp hold the summing node then,
+    Ci1 gives up Cp Vo. x1 starts at Vo Cp / Ci1, with the sign of the offset, as the same
+    charge taken by Cs1 and Cd1 in each phi2 is what drifts x1 by b1u Vos.
+    """
+    return offset * cs1 / (cs1 + cd1) * cp / ci1
+
+
+def release_left(step, b1u, cycles):
+    """Input-referred error of a conversion that starts with x1 at step, 2 x1[0] / (b1u (N - 1))."""
+    return 2 * step / (b1u * (cycles - 1))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -85,6 +128,10 @@ class Loop:
     swing1: float = math.inf
     swing2: float = math.inf
     offset: float = 0.0
+    # first integrator's input-referred offset, x1 after rst opens, and chopped residual
+    offset1: float = 0.0
+    release1: float = 0.0
+    residual1: float = 0.0
     temperature: float = 300.0
     # noise variances per sample, the white OTA terms as the sampled estimate
     ktc1: float = 0.0
@@ -130,6 +177,14 @@ class Loop:
         leak1, gain1 = finite_gain(corner.ota1_gain_db, corner.ota1_beta, ci1, cs1 + cd1)
         leak2, gain2 = finite_gain(corner.ota2_gain_db, corner.ota2_beta, ci2, cs2)
 
+        # the offset bench's chopped figure holds the release and the sequence as well, so r is
+        # what is left of it after the model's own terms at the same length
+        offset1 = corner.ota1_offset_mv * 1e-3
+        release1 = release_step(offset1, parasitic(corner.ota1_beta, ci1, cs1 + cd1), cs1, cd1, ci1)
+        own = (offset1 * offset_left(chop_sequence(RESIDUAL_CYCLES))
+               + release_left(release1, loop.b1u, RESIDUAL_CYCLES))
+        residual1 = corner.ota1_chopped_mv * 1e-3 - own
+
         # a differential step moves one side up and the other down at once
         slew1 = (corner.ota1_slew_up_v_per_us + corner.ota1_slew_down_v_per_us) * 1e6
         slew2 = (corner.ota2_slew_up_v_per_us + corner.ota2_slew_down_v_per_us) * 1e6
@@ -165,6 +220,7 @@ class Loop:
             swing1=corner.ota1_swing_v, swing2=corner.ota2_swing_v,
             # a decision is high from the threshold up, so the offset added to the node is its negative
             offset=-corner.comparator_threshold_uv * 1e-6,
+            offset1=offset1, release1=release1, residual1=residual1,
             temperature=corner.temperature_c + 273.15,
             **terms,
         )
@@ -196,6 +252,7 @@ def flicker(rng, constant, steps, columns):
 @dataclasses.dataclass
 class Noise:
     first: np.ndarray
+    amplifier: np.ndarray
     second: np.ndarray
     summer: np.ndarray
 
@@ -204,10 +261,11 @@ def noise_record(loop, steps, columns, seed):
     rng = np.random.default_rng(seed)
     shape = (steps, columns)
 
+    # the first OTA's own noise apart from kT/C, since the chopper turns it over with the offset
     first = rng.standard_normal(shape) * math.sqrt(loop.ktc1)
-    first += rng.standard_normal(shape) * math.sqrt(loop.ota1_white)
+    amplifier = rng.standard_normal(shape) * math.sqrt(loop.ota1_white)
     if loop.ota1_flicker > 0:
-        first += flicker(rng, loop.ota1_flicker, steps, columns)
+        amplifier += flicker(rng, loop.ota1_flicker, steps, columns)
 
     second = rng.standard_normal(shape) * math.sqrt(loop.ktc2)
     second += rng.standard_normal(shape) * math.sqrt(loop.ota2_white)
@@ -215,7 +273,7 @@ def noise_record(loop, steps, columns, seed):
         second += flicker(rng, loop.ota2_flicker, steps, columns)
 
     summer = rng.standard_normal(shape) * math.sqrt(loop.ktc_summer)
-    return Noise(first, second, summer)
+    return Noise(first, amplifier, second, summer)
 
 
 def settle(start, target, tau, slew, window):
@@ -251,14 +309,15 @@ class Run:
     x2_peak: np.ndarray
 
 
-def simulate(loop, inputs, noise=None, quantization=None):
+def simulate(loop, inputs, noise=None, quantization=None, chop=None):
     """Run the loop over inputs (steps by columns, differential volts), integrators from reset.
 
     With quantization (an array like inputs) the comparator becomes the DAC level plus that
-    additive error, a linearised quantizer for the known-answer test.
+    additive error, a linearised quantizer for the known-answer test. chop is the chopper state
+    of each step, or None for the first OTA held in state +.
     """
     steps, columns = inputs.shape
-    x1 = np.zeros(columns)
+    x1 = np.full(columns, loop.release1)
     x2 = np.zeros(columns)
     x1_peak = np.zeros(columns)
     x2_peak = np.zeros(columns)
@@ -279,7 +338,15 @@ def simulate(loop, inputs, noise=None, quantization=None):
         decisions[n] = v
 
         # first integrator in phi2, Cs1 and Cd1 into Ci1
-        sampled = u if noise is None else u + noise.first[n]
+        # x1[n+1] = leak1 x1[n] + gain1 (b1u (u[n] + c[n] Vos + r + e1[n]) - b1v Vref v[n])
+        # The bottom plates of Cs1 and Cd1 go from vcmi in phi1 to the virtual ground in phi2, which
+        # sits at the OTA's offset c[n] Vo, so Ci1 takes (Cs1 + Cd1) c[n] Vo and the offset enters
+        # as Vos = (Cs1 + Cd1) / Cs1 Vo beside the input. r is the chopped residual.
+        state = 1.0 if chop is None else chop[n]
+        residual = 0.0 if chop is None else loop.residual1
+        sampled = u + state * loop.offset1 + residual
+        if noise is not None:
+            sampled = sampled + noise.first[n] + state * noise.amplifier[n]
         target = loop.leak1 * x1 + loop.gain1 * (loop.b1u * sampled - loop.b1v * loop.reference * v)
         x1_next = clip(settle(x1, target, loop.tau1, loop.slew1, loop.window), loop.swing1)
 
@@ -363,12 +430,15 @@ class Conversion:
         return 2 * self.x2 / (loop.b1u * loop.b2 * cycles * (cycles - 1))
 
 
-def incremental(loop, volts, cycles, noise_seed=None):
-    """Incremental conversions of DC inputs (differential volts), one column each, in one pass."""
+def incremental(loop, volts, cycles, noise_seed=None, chopped=False):
+    """Incremental conversions of DC inputs (differential volts), one column each, in one pass.
+
+    chopped runs the first OTA's chopper through chop_sequence, as the product's incremental mode.
+    """
     volts = np.atleast_1d(np.asarray(volts, dtype=float))
     inputs = np.broadcast_to(volts, (cycles, volts.size))
     noise = None if noise_seed is None else noise_record(loop, cycles, volts.size, noise_seed)
-    run = simulate(loop, inputs, noise)
+    run = simulate(loop, inputs, noise, chop=chop_sequence(cycles) if chopped else None)
     word = incremental_word(run.decisions)
     return Conversion(word, incremental_volts(word, cycles, loop.level), run.x2, run.x1_peak, run.x2_peak)
 

@@ -14,7 +14,8 @@ class Corner:
     Slew rates are per side, one for a rising and one for a falling output, because the folded
     cascode's top sources and sinks differ. Swings are differential peak output ranges. Noise
     densities are differential and referred to the OTA's input, the white part and the flicker part
-    at 1 kHz, both from .noise in the integrating phase.
+    at 1 kHz, both from .noise in the integrating phase. The first integrator's offset and chopped
+    residual are referred to the converter's input and may have either sign.
     """
 
     ota1_gain_db: float
@@ -25,6 +26,8 @@ class Corner:
     ota1_swing_v: float
     ota1_white_nv: float
     ota1_flicker_nv_1khz: float
+    ota1_offset_mv: float
+    ota1_chopped_mv: float
     ota2_gain_db: float
     ota2_ugf_mhz: float
     ota2_beta: float
@@ -67,9 +70,11 @@ class Corner:
         corner.check()
         return corner
 
+    SIGNED = ("ota1_offset_mv", "ota1_chopped_mv", "comparator_threshold_uv", "temperature_c")
+
     def check(self):
         positive = [name for name in self.names()
-                    if not name.endswith(("_nv", "_nv_1khz", "_threshold_uv", "temperature_c"))]
+                    if name not in self.SIGNED and not name.endswith(("_nv", "_nv_1khz"))]
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ParameterError(f"{name} must be positive, not {getattr(self, name)}")

@@ -37,7 +37,10 @@ NOTES = (
     f"LSB 2 V over 2^14, one conversion a level with its noise",
     "the OTA noise terms are estimates from .noise densities, since ngspice has no periodic noise analysis, "
     "so every SNDR and INL figure holds an estimate",
-    "inc128 is taken with nominal capacitors and no noise, as the transistor run has them",
+    "incremental conversions run chopped, the product's incremental mode, and the unchopped figures "
+    "hold the first OTA in one state",
+    "inc128 is taken with nominal capacitors and no noise, with the first integrator's offset, release "
+    "and chopped residual from its block simulation, as the transistor run has them",
 )
 
 
@@ -55,10 +58,10 @@ def read_corner(path, name):
     return name, Corner.from_figures(table[name])
 
 
-def agreement_point(corner, volts=AGREEMENT_V):
-    """A 128-cycle conversion like the transistor run, nominal capacitors and no noise."""
+def agreement_point(corner, volts=AGREEMENT_V, chopped=True):
+    """A 128-cycle conversion like the transistor run, chopped, nominal capacitors and no noise."""
     quiet = modulator.Loop.from_corner(corner, mismatch_seed=None, noise=False)
-    return modulator.incremental(quiet, [volts], AGREEMENT_CYCLES)
+    return modulator.incremental(quiet, [volts], AGREEMENT_CYCLES, chopped=chopped)
 
 
 def sd_sweep(loop):
@@ -70,14 +73,16 @@ def sd_sweep(loop):
     return record, result, tone_bin, figures.sndr_db(record, tone_bin, band_bins)
 
 
-def inl_sweep(corner):
+def inl_sweep(corner, chopped=True, noiseless=True):
     """DC levels across full scale and their 512-cycle conversions, with noise and without."""
     levels = np.linspace(-FULL_SCALE_V, FULL_SCALE_V, INL_LEVELS)
     loop = modulator.Loop.from_corner(corner, mismatch_seed=MISMATCH_SEED)
-    noisy = modulator.incremental(loop, levels, INL_CYCLES, noise_seed=NOISE_SEED + 1)
+    noisy = modulator.incremental(loop, levels, INL_CYCLES, noise_seed=NOISE_SEED + 1, chopped=chopped)
+    if not noiseless:
+        return levels, noisy, None
     # each level is one conversion, so its noise is in the first figure and left out of the second
     quiet = modulator.Loop.from_corner(corner, mismatch_seed=MISMATCH_SEED, noise=False)
-    return levels, noisy, modulator.incremental(quiet, levels, INL_CYCLES)
+    return levels, noisy, modulator.incremental(quiet, levels, INL_CYCLES, chopped=chopped)
 
 
 def figures_of(corner):
@@ -97,17 +102,27 @@ def figures_of(corner):
     lines.append(("sd_x1_peak_v", float(run.x1_peak.max())))
     lines.append(("sd_x2_peak_v", float(run.x2_peak.max())))
 
-    # incremental linearity, one conversion for each level
+    # incremental linearity, one conversion for each level, chopped and beside it unchopped
     levels, noisy, quiet = inl_sweep(corner)
     lines.append(("inc512_inl_lsb", figures.inl_lsb(levels, noisy.volts, LSB_V, "best-fit")))
     lines.append(("inc512_inl_endpoint_lsb", figures.inl_lsb(levels, noisy.volts, LSB_V, "endpoint")))
     lines.append(("inc512_x2_peak_v", float(noisy.x2_peak.max())))
     lines.append(("inc512_inl_noiseless_lsb", figures.inl_lsb(levels, quiet.volts, LSB_V, "best-fit")))
+    levels, noisy, _ = inl_sweep(corner, chopped=False, noiseless=False)
+    lines.append(("inc512_inl_unchopped_lsb", figures.inl_lsb(levels, noisy.volts, LSB_V, "best-fit")))
 
     point = agreement_point(corner)
     lines.append(("inc128_word", int(point.word[0])))
     lines.append(("inc128_result_mv", float(point.volts[0]) * 1e3))
     lines.append(("inc128_error_mv", abs(float(point.volts[0]) - AGREEMENT_V) * 1e3))
+    point = agreement_point(corner, chopped=False)
+    lines.append(("inc128_unchopped_word", int(point.word[0])))
+    lines.append(("inc128_unchopped_result_mv", float(point.volts[0]) * 1e3))
+
+    # the first integrator's offset terms with nominal capacitors, the residual input-referred
+    nominal = modulator.Loop.from_corner(corner, noise=False)
+    lines.append(("ota1_release_x1_uv", nominal.release1 * 1e6))
+    lines.append(("ota1_residual_mv", nominal.residual1 * 1e3))
 
     # in-band noise, input-referred
     for name, power in loop.inband_noise(modulator.CLOCK_HZ / RECORD).items():

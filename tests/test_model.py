@@ -28,7 +28,7 @@ NTF_POWER_DB = 10 * math.log10(6)
 PLAUSIBLE = {
     "ota1_gain_db": 60, "ota1_ugf_mhz": 200, "ota1_beta": 0.6,
     "ota1_slew_up_v_per_us": 22, "ota1_slew_down_v_per_us": 30, "ota1_swing_v": 0.8,
-    "ota1_white_nv": 8, "ota1_flicker_nv_1khz": 60,
+    "ota1_white_nv": 8, "ota1_flicker_nv_1khz": 60, "ota1_offset_mv": 0.12, "ota1_chopped_mv": -0.01,
     "ota2_gain_db": 60, "ota2_ugf_mhz": 200, "ota2_beta": 0.6,
     "ota2_slew_up_v_per_us": 22, "ota2_slew_down_v_per_us": 30, "ota2_swing_v": 0.8,
     "ota2_white_nv": 15, "ota2_flicker_nv_1khz": 100,
@@ -120,10 +120,10 @@ BENCH = """`timescale 1ns / 1ps
 module model_tb;
     parameter int MODE = 1;
     parameter int LENGTH = 128;
-    logic clk = 1'b0, rst_n = 1'b0, mode = MODE, v = 1'b0;
+    logic clk = 1'b0, rst_n = 1'b0, mode = MODE, chop_en = 1'b1, v = 1'b0;
     logic [9:0] conv_len = 10'(LENGTH);
     logic [23:0] data;
-    logic valid, rst;
+    logic valid, rst, chop;
     logic bits [0:4095];
     decimator dut (.*);
     always #97.65625 clk = ~clk;
@@ -135,7 +135,8 @@ module model_tb;
             while (rst !== 1'b1) begin @(posedge clk); #1; end
             @(negedge clk);
             v = 1'b1;
-            for (int n = 0; n < LENGTH; n++) begin @(negedge clk); v = bits[n]; end
+            // chop as it stands while bit n is formed, registered on the edge before
+            for (int n = 0; n < LENGTH; n++) begin @(negedge clk); $display("chop %0d", chop); v = bits[n]; end
             @(posedge clk);
             #1 if (valid) $display("word %0d", $signed(data));
         end else begin
@@ -151,7 +152,7 @@ endmodule
 """
 
 
-def rtl_words(tmp_path, bits, mode):
+def rtl_run(tmp_path, bits, mode):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH, so the model cannot be held against the RTL")
@@ -163,7 +164,14 @@ def rtl_words(tmp_path, bits, mode):
                    cwd=tmp_path, check=True, capture_output=True, timeout=60)
     result = subprocess.run(["vvp", "-n", "model_tb.vvp"], cwd=tmp_path, check=True,
                             capture_output=True, text=True, timeout=60)
-    return [int(line.split()[1]) for line in result.stdout.splitlines() if line.startswith("word ")]
+    lines = result.stdout.splitlines()
+    words = [int(line.split()[1]) for line in lines if line.startswith("word ")]
+    chops = [int(line.split()[1]) for line in lines if line.startswith("chop ")]
+    return words, chops
+
+
+def rtl_words(tmp_path, bits, mode):
+    return rtl_run(tmp_path, bits, mode)[0]
 
 
 @pytest.mark.parametrize("volts, cycles", [(0.4, 128), (-0.93, 37), (0.0, 512)])
@@ -180,6 +188,127 @@ def test_sinc3_words_equal_rtl(tmp_path):
     model_words = [int(word) for word in modulator.sinc3_words(bits[:, None])[:, 0]]
     assert len(model_words) == 9
     assert rtl_words(tmp_path, bits, 0) == model_words
+
+
+def test_chop_sequence_equals_rtl(tmp_path):
+    bits = modulator.simulate(modulator.Loop.ideal(), np.full((37, 1), 0.4)).decisions[:, 0]
+    chops = rtl_run(tmp_path, bits, 1)[1]
+    assert chops == [int(bit) for bit in (1 - modulator.chop_sequence(37)) / 2]
+
+
+def test_chop_sequence_first_bits_and_period():
+    assert modulator.chop_sequence(8).tolist() == [1, -1, -1, 1, 1, -1, -1, 1]
+    sequence = modulator.chop_sequence(1024)
+    assert np.array_equal(sequence[4:], sequence[:-4])
+    assert not np.array_equal(sequence[2:], sequence[:-2])
+    # the decimator's chop is k[0] xor k[1], high for -
+    k = np.arange(1024)
+    assert np.array_equal((1 - sequence) / 2, (k ^ (k >> 1)) & 1)
+
+
+@pytest.mark.parametrize("cycles", [4, 128, 512, 1020])
+def test_chop_sequence_leaves_nothing_at_a_multiple_of_four(cycles):
+    assert modulator.offset_left(modulator.chop_sequence(cycles)) == 0
+
+
+@pytest.mark.parametrize("cycles", [5, 6, 7, 129, 130, 131])
+def test_chop_sequence_leaves_at_most_one_unit_otherwise(cycles):
+    left = modulator.offset_left(modulator.chop_sequence(cycles)) * cycles * (cycles - 1) / 2
+    assert abs(left) <= 1
+
+
+OFFSET_V = 4e-3
+
+
+def offset_seen(loop, chop, volts=0.4, cycles=128):
+    """Input-referred offset of one ideal-loop conversion, from its word and its residue.
+
+    The word is quantised to 0.15 mV at 128 cycles, which would hide a 4 uV offset, but in the
+    ideal loop the word's reading plus the residue is exactly the input plus the offset terms.
+    """
+    result = modulator.simulate(loop, np.full((cycles, 1), volts), chop=chop)
+    word = modulator.incremental_word(result.decisions)
+    estimate = modulator.incremental_volts(word, cycles, loop.level)
+    estimate = estimate + 2 * result.x2 / (loop.b1u * loop.b2 * cycles * (cycles - 1))
+    return float(estimate[0]) - volts
+
+
+@pytest.mark.parametrize("volts", [0.4, -0.25, 0.0123])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_unchopped_offset_moves_the_result_by_the_offset(volts, sign):
+    ideal = modulator.Loop.ideal()
+    loop = dataclasses.replace(ideal, offset1=sign * OFFSET_V)
+    assert offset_seen(loop, None, volts) == pytest.approx(sign * OFFSET_V, rel=1e-6)
+    # the word alone moves by the offset within its two residues, 0.15 mV each
+    moved = (modulator.incremental(loop, [volts], 128).volts - modulator.incremental(ideal, [volts], 128).volts)[0]
+    assert moved == pytest.approx(sign * OFFSET_V, abs=0.3e-3)
+
+
+@pytest.mark.parametrize("volts", [0.4, -0.25, 0.0123])
+def test_chopped_offset_leaves_under_a_thousandth(volts):
+    loop = dataclasses.replace(modulator.Loop.ideal(), offset1=OFFSET_V)
+    assert abs(offset_seen(loop, modulator.chop_sequence(128), volts)) < 1e-3 * OFFSET_V
+    # the product's chopped word does not move at all
+    chopped = modulator.incremental(loop, [volts], 128, chopped=True)
+    assert chopped.word[0] == modulator.incremental(modulator.Loop.ideal(), [volts], 128).word[0]
+
+
+@pytest.mark.parametrize("name, sequence, left", [
+    # a one-cycle slip, 2 / (N - 1) of the offset
+    ("+ + - -", -modulator.chop_sequence(129)[1:], 0.016),
+    # plain alternation, about 1 / (N - 1)
+    ("+ - + -", np.where(np.arange(128) % 2 == 0, 1.0, -1.0), 0.008),
+])
+def test_slipped_and_alternating_sequences_fail_the_thousandth(name, sequence, left):
+    loop = dataclasses.replace(modulator.Loop.ideal(), offset1=OFFSET_V)
+    found = offset_seen(loop, sequence) / OFFSET_V
+    print(f"{name}: {100 * found:.2f} % of the offset left at 128 cycles")
+    assert abs(found) > 1e-3
+    assert found == pytest.approx(left, abs=0.001)
+    assert found == pytest.approx(modulator.offset_left(sequence), abs=1e-9)
+
+
+# Cp = Ci1 / beta - Ci1 - Cs1 - Cd1 = 1.3 pF on 5 pF with Cs1 + Cd1 = 2.25 pF
+RELEASE_BETA = 5 / (5 + 2.25 + 1.3)
+# Vos Cs1 / (Cs1 + Cd1) Cp / Ci1
+RELEASE_X1_V = 4e-3 / 2.25 * 1.3 / 5
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_release_step_known_answer(sign):
+    corner = Corner.from_figures(dict(PLAUSIBLE, ota1_beta=RELEASE_BETA, ota1_offset_mv=sign * 4))
+    loop = modulator.Loop.from_corner(corner, noise=False)
+    assert loop.release1 == pytest.approx(sign * RELEASE_X1_V, rel=1e-6)
+    # x1 starts the conversion there, which moves the result by 2 x1[0] / (b1u (N - 1))
+    first = modulator.simulate(loop, np.zeros((1, 1)))
+    assert first.decisions[0, 0] == sign
+    alone = dataclasses.replace(modulator.Loop.ideal(), release1=loop.release1)
+    assert offset_seen(alone, modulator.chop_sequence(128)) == pytest.approx(
+        sign * 2 * RELEASE_X1_V / (0.2 * 127), rel=1e-6)
+
+
+def test_residual_counts_the_release_once():
+    corner = Corner.from_figures(dict(PLAUSIBLE, ota1_beta=RELEASE_BETA, ota1_offset_mv=4, ota1_chopped_mv=0.25))
+    terms = modulator.Loop.from_corner(corner, noise=False)
+    release = 2 * RELEASE_X1_V / (0.2 * 127)
+    assert terms.residual1 == pytest.approx(0.25e-3 - release, rel=1e-6)
+    loop = dataclasses.replace(modulator.Loop.ideal(), offset1=terms.offset1, release1=terms.release1,
+                               residual1=terms.residual1)
+    # chopped, the conversion holds the bench's residual and no more
+    assert offset_seen(loop, modulator.chop_sequence(128)) == pytest.approx(0.25e-3, rel=1e-6)
+    # unchopped, the offset and the release and no residual
+    assert offset_seen(loop, None) == pytest.approx(4e-3 + release, rel=1e-6)
+
+
+def test_agreement_point_runs_chopped():
+    quiet = Corner.from_figures(dict(PLAUSIBLE, ota1_offset_mv=0, ota1_chopped_mv=0))
+    offset = Corner.from_figures(dict(PLAUSIBLE, ota1_offset_mv=4, ota1_chopped_mv=0))
+    release = modulator.Loop.from_corner(offset, noise=False).release1
+    unchopped = 4e-3 + modulator.release_left(release, 0.2, 128)
+    # within two residues of 0.15 mV
+    reference = run.agreement_point(quiet).volts[0]
+    assert run.agreement_point(offset).volts[0] == pytest.approx(reference, abs=0.3e-3)
+    assert run.agreement_point(offset, chopped=False).volts[0] - reference == pytest.approx(unchopped, abs=0.3e-3)
 
 
 def test_ideal_inl_well_inside_limit():
@@ -297,6 +426,12 @@ def test_parameters_from_figures():
     {"ota1_white_nv": -1},
     {"ota1_slew_up_v_per_us": [22]},
     {"ota1_swing": 0.8},
+    {"ota1_offset_mv": None},
+    {"ota1_chopped_mv": None},
+    {"ota1_offset_mv": "0.1"},
+    {"ota1_chopped_mv": False},
+    {"ota1_offset_mv": math.inf},
+    {"ota1_chopped_mv": math.nan},
 ])
 def test_bad_parameters_fail(change):
     figures_given = dict(PLAUSIBLE)
@@ -307,6 +442,11 @@ def test_bad_parameters_fail(change):
             figures_given[name] = value
     with pytest.raises(ParameterError):
         Corner.from_figures(figures_given)
+
+
+def test_offsets_may_be_negative():
+    corner = Corner.from_figures(dict(PLAUSIBLE, ota1_offset_mv=-3.2, ota1_chopped_mv=-0.05))
+    assert corner.ota1_offset_mv == -3.2 and corner.ota1_chopped_mv == -0.05
 
 
 def test_beta_above_the_capacitors_fails():
@@ -337,7 +477,7 @@ def test_run_prints_figures_and_parameters(tmp_path, capsys, short_run):
     assert 60 < float(found["sd_peak_sndr_db"]) < 100
     assert 0 <= float(found["inc512_inl_lsb"]) < 2
     assert float(found["temperature_c"]) == 125
-    for name in PLAUSIBLE:
+    for name in list(PLAUSIBLE) + ["inc512_inl_unchopped_lsb", "inc128_unchopped_result_mv", "ota1_residual_mv"]:
         assert name in found
 
 

@@ -1,3 +1,4 @@
+import math
 import pathlib
 import sys
 
@@ -163,3 +164,107 @@ def test_agreement_input(env, volts):
 def test_agreement_input_outside_full_scale_or_garbled_fails(text):
     with pytest.raises(BlockError):
         model_bench.agreement_input({"SIGNOFF_VIN": text})
+
+
+def response(gain=1e4, pole=1e4, zero=None, second=None):
+    """Frequencies at 40 a decade from 10 Hz to 3 GHz and the gain in dB of a dominant pole.
+
+    zero and second add a left-half-plane zero and a second pole, in Hz.
+    """
+    frequency = [10 * 10 ** (k / 40) for k in range(int(40 * math.log10(3e8)) + 1)]
+    gain_db = []
+    for f in frequency:
+        value = gain / (1 + 1j * f / pole)
+        if zero is not None:
+            value *= 1 + 1j * f / zero
+        if second is not None:
+            value /= 1 + 1j * f / second
+        gain_db.append(20 * math.log10(abs(value)))
+    return frequency, gain_db
+
+
+def crossing(frequency, gain_db):
+    for (f0, g0), (f1, g1) in zip(zip(frequency, gain_db), zip(frequency[1:], gain_db[1:])):
+        if g0 >= 0 > g1:
+            return f0 * (f1 / f0) ** (g0 / (g0 - g1))
+    raise AssertionError("no crossing")
+
+
+@pytest.mark.parametrize("gain, pole, expected", [(1e4, 1e4, 1e8), (2e4, 1e4, 2e8), (1e4, 5e3, 5e7), (1800, 5.6e4, 1.008e8)])
+def test_unity_gain_of_one_pole(gain, pole, expected):
+    assert model_bench.unity_gain(*response(gain, pole)) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("zero, second", [(6e7, 2e8), (None, 1.5e8), (1.5e8, 4e8)])
+def test_unity_gain_is_the_dominant_pole_whatever_moves_the_crossing(zero, second):
+    # a zero below the crossing, as a resistive switch in series with Cs2 makes, raises the 0 dB
+    # point far above the dominant pole's gain-bandwidth, and a second pole lowers it
+    frequency, gain_db = response(1800, 5.6e4, zero, second)
+    assert abs(crossing(frequency, gain_db) / 1.008e8 - 1) > 0.1
+    assert model_bench.unity_gain(frequency, gain_db) == pytest.approx(1.008e8, rel=1e-3)
+
+
+def test_unity_gain_of_no_single_pole_fails():
+    frequency, gain_db = response()
+    with pytest.raises(BlockError):
+        model_bench.unity_gain(frequency, [80.0] * len(frequency))
+    with pytest.raises(BlockError):
+        model_bench.unity_gain(frequency[200:], gain_db[200:])
+    with pytest.raises(BlockError):
+        model_bench.unity_gain(frequency[:150], gain_db[:150])
+    # two poles a few times apart fall 40 dB a decade past the first
+    with pytest.raises(BlockError):
+        model_bench.unity_gain(*response(1e4, 1e4, second=3e4))
+    with pytest.raises(BlockError):
+        model_bench.unity_gain(frequency, gain_db[:-1] + [math.nan])
+
+
+WRDATA = " 1.00000000e+01  7.70534471e+01 \n 1.05926899e+01  7.70534468e+01 \n 1.12205079e+01  7.70534465e+01 \n"
+
+
+def test_response_file_known_answer_and_garbled():
+    frequency, gain_db = model_bench.read_response(WRDATA, "d")
+    assert frequency == [10.0, 10.5926899, 11.2205079]
+    assert gain_db[0] == 77.0534471
+    with pytest.raises(BlockError):
+        model_bench.read_response(WRDATA + " 1.2e+01\n", "d")
+    with pytest.raises(BlockError):
+        model_bench.read_response(WRDATA + " 1.1e+01 7.7e+01\n", "d")
+    with pytest.raises(BlockError):
+        model_bench.read_response(WRDATA.splitlines()[0], "d")
+
+
+OFFSET_LOG = """Note: Simulation executed from .control section
+offset_mv = -1.234000e-01
+chopped_mv = 4.500000e-03
+release_x1_mv = 2.000000e-02
+"""
+
+
+def test_offsets_from_the_offset_bench():
+    assert model_bench.offsets(OFFSET_LOG, "d") == {"ota1_offset_mv": -0.1234, "ota1_chopped_mv": 0.0045}
+
+
+@pytest.mark.parametrize("log", [
+    OFFSET_LOG.replace("chopped_mv", "chopped"),
+    OFFSET_LOG.replace("offset_mv = -1.234000e-01", "offset_mv = nan"),
+    OFFSET_LOG + "chopped_mv = 1e-3\n",
+    "offset_mv = 0.1\n",
+])
+def test_offsets_missing_garbled_or_repeated_fail(log):
+    with pytest.raises(BlockError):
+        model_bench.offsets(log, "d")
+
+
+def test_feedback_factor_adds_the_input_capacitance():
+    # Ci 5 pF, Cs1 + Cd1 and the network's own 2.33 pF, the gates' 1.24 pF
+    assert model_bench.feedback_factor(5 / 7.33, 1.24e-12, 5e-12) == pytest.approx(5 / 8.57, rel=1e-9)
+    assert model_bench.feedback_factor(5 / 7.33, 0.0, 5e-12) == pytest.approx(5 / 7.33, rel=1e-9)
+    # the amplifiers' drawn Ci
+    assert model_bench.INTEGRATING_F == pytest.approx({"ota1": 5e-12, "ota2": 0.5e-12})
+
+
+@pytest.mark.parametrize("divider, input_f", [(1.2, 1e-12), (0.0, 1e-12), (0.68, -1e-12), (0.68, math.nan)])
+def test_feedback_factor_of_impossible_figures_fails(divider, input_f):
+    with pytest.raises(BlockError):
+        model_bench.feedback_factor(divider, input_f, 5e-12)

@@ -35,7 +35,7 @@ in phi2 and hold in phi1.
 |---|---|---|
 | clockgen | cells/clockgen.spice | non-overlapping phases phi1 (clk high) and phi2 (clk low), delayed phi1d and phi2d, complements, comparator strobe; delays from short inverters into MOS gate loads, and followers on every phase, keep every net within 0.1 V of the rails |
 | bootswitch | cells/bootswitch.spice | clock-bootstrapped 32 um NMOS switch, one per side, sampling onto Cs1 on phi1d; its bottom-plate pull-down turns on only after the switch gate has fallen |
-| integrator1 | cells/integrator1.spice, cells/ota1.spice | folded-cascode OTA with a 280 um2 regular-Vt PMOS pair, switched-capacitor CMFB on half the tail, Cs1 1 pF, Cd1 1.25 pF and Ci1 5 pF per side in 0.25 pF units, DAC switches gated by phi2d and a finished decision |
+| integrator1 | cells/integrator1.spice, cells/ota1.spice, cells/int1_chopper.spice | folded-cascode OTA with a 280 um2 regular-Vt PMOS pair, switched-capacitor CMFB on half the tail, Cs1 1 pF, Cd1 1.25 pF and Ci1 5 pF per side in 0.25 pF units, DAC switches gated by phi2d and a finished decision, an input and an output chopper around the whole OTA, and the latches that time the choppers and the reset |
 | integrator2 | cells/integrator2.spice, cells/ota2.spice | folded-cascode OTA with a low-Vt PMOS pair, CMFB on the folding sinks, Cs2 0.2 pF and Ci2 0.5 pF per side |
 | comparator | cells/comparator.spice | passive summer (Cu : C1 : C2 = 20 : 200 : 250 fF), preamplifier, StrongARM latch, gating that keeps dp and dn low until a decision is complete |
 
@@ -46,6 +46,19 @@ the two summing nodes together and holds the outputs at vcm instead of shorting 
 preamplifier keeps the latch's kickback off the summing nodes, which must resolve 10 uV. The summing
 nodes are reset to vcm on phi2d, after the bit is latched. doc/design_review.rst lists these departures
 from the plan and the cases found against them, and doc/design_notes.rst each design failure met.
+
+In incremental mode the first OTA is chopped. An NMOS input chopper sits between the summing nodes
+and the pair's gates and a transmission-gate output chopper between the OTA's outputs and outp,
+outn, so every OTA device lies between them and Ci1, the sampling network, the CMFB sense caps and
+the loads stay outside. The decimator's chop follows + - - + from the first accumulated bit, which
+cancels the offset and its first moment over every four cycles under the second accumulator's
+weights. integrator1 latches chop only after two very long-channel inverters have delayed phi1, so a
+flip starts 10 ns (ff_cold) to 32 ns (ss_hot) into phi1, after the loop has settled from the charge
+taken from x1 as phi1 begins; each flip opens the input chopper before the output chopper and closes
+them in the other order. rst is latched at the start of phi1, so the reset opens inside phi1. Both
+latches are dynamic, and an off NMOS on each stored node starts the choppers straight and the reset
+open at power-up. In reset two small switches also tie the summing nodes to vcmi. Sigma-delta mode
+holds the choppers straight.
 
 ## Layout
 
@@ -185,18 +198,21 @@ which CI prints.
 | vrefp, vrefn, vcm | input | 1.4 V, 0.4 V and 0.9 V references |
 | ibias1, ibias2 | input | 10 uA each, sunk into the block from a source at vdd |
 | clk | input | 5.12 MHz, 50 % duty |
-| rst | input | integrator reset from the decimator, one clock period before each incremental conversion |
+| rst | input | integrator reset from the decimator, one clock period before each incremental conversion, latched in phi1 |
+| chop | input | first OTA's chopper state from the decimator, 0 straight, latched some 10 to 32 ns into phi1 |
 | dp, dn | output | comparator decision, v = +1 when dp is high |
 
 | Decimator pin | Direction | Function |
 |---|---|---|
 | clk, rst_n | input | clock, asynchronous reset (active low) |
 | mode | input | 0 sigma-delta, 1 incremental |
+| chop_en | input | 1 chops the first OTA in incremental mode |
 | conv_len[9:0] | input | incremental conversion length N, 2 to 1023 cycles |
 | v | input | comparator bit, sampled on the rising edge of clk |
 | data[23:0] | output | signed word: sinc3 output (sigma-delta) or the second accumulator (incremental) |
 | valid | output | high for one clock with each new word |
 | rst | output | integrator reset for the analog core |
+| chop | output | chopper state for the analog core, registered on the rising edge of clk: 0 during rst, in sigma-delta mode and with chop_en low, else + - - + from the first accumulated bit (1 is -) |
 
 An incremental word D after N cycles gives the input as 2 D / (N (N - 1)) times the feedback level of
 1.25 V (Cd1/Cs1 times vrefp - vrefn). A sinc3 word gives it as D / 2^21 times the same level.
