@@ -67,7 +67,11 @@ kit's device generators in Magic. The input pair is one 116-finger row with drai
 two dummies at each end. The folding sinks, the top sources and the two CMFB tail halves are
 interleaved rows with dummies. Cs1, Cd1 and Ci1 of both sides, the CMFB units and the vcmi decoupling
 units form one 8 by 8 array of 0.25 pF cap_mim_m3_1 units inside a ring of 36 dummy units, with each
-group point-symmetric about the centre. The cell measures about 168 by 276 um (45,225 um2,
+group point-symmetric about the centre. The input chopper sits at both ends of the input pair's row,
+the output chopper in rows of its own over the top sources, and the chopper and reset latches with
+the gate logic in two row pairs at the top, each part mirrored between the two sides. The wiring of
+the two sides is balanced: botp and botn extract at 209.3 fF each and sump and sumn at 460.1 and
+461.3 fF (make extract, this revision). The cell measures about 165 by 348 um (57,571 um2,
 signoff/integrator1.toml). doc/plots/integrator1_layout.png is made from the GDS by
 `make plots-layout`.
 
@@ -77,7 +81,7 @@ signoff/integrator1.toml judges the drawn cell alone: DRC in KLayout and Magic, 
 extraction (capacitance only) and the settling row int1_step_settling on the extracted netlist, with
 phases from sources. `make extract` also merges the extracted cell's parallel fingers
 (layout/merge_fingers.py), and signoff/alster.toml simulates that netlist in every bench that holds
-integrator1 (its extracted key). Magic's netlist has a device for each finger, 357 against 92, and
+integrator1 (its extracted key). Magic's netlist has a device for each finger, 522 MOS against 197, and
 took about twice the CPU time for the same time steps.
 
 ## Results
