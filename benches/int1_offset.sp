@@ -69,8 +69,9 @@ xl2n x1n vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 .control
 set num_threads=1
 save x1p x1n
-* a 1 ns step gave each of 30 samples at ff_cold within 13 uV of a 0.2 ns step
-tran 1n 4230n
+* a 2 ns step moved each of 30 samples at tt, ss_cold and ff_cold by at most 4 uV against a 1 ns
+* step, which was within 13 uV of a 0.2 ns step at ff_cold
+tran 2n 4230n
 let x1 = v(x1p) - v(x1n)
 * x1 at the end of phi1: the first phi1 of the conversion, after the eight unchopped cycles, and
 * as the chopped sequences begin and end

@@ -17,7 +17,7 @@ Design
                         │   vrefp, vrefn ─ Cd1 ─► integrator1 ── x1 ──► integrator2 ── x2
                         │                  ▲  ▲       │  x1[n+1] = x1 + 0.2 u − 0.25 v     │
                         │              dp, dn │       │  x2[n+1] = x2 + 0.4 x1             │
-                        │                  │  └── rst ◄─────────────────────┐             │
+                        │                  │  └── rst, chop ◄───────────────┐             │
                         └────────────► comparator: sign(u + 10 x1 + 12.5 x2) ◄────────────┘
                                            │ dp (v)                         │
                                            ▼                                │
@@ -37,6 +37,15 @@ asserts rst for one clock period before each conversion, which clears both integ
 second accumulator after conv_len cycles. An incremental word D after N cycles gives the input as
 2 D / (N (N - 1)) times the feedback level.
 
+With chop_en high, incremental mode chops the first OTA. An input chopper between the summing nodes and
+the OTA's input pair and an output chopper between the OTA's outputs and x1 cross both sides together,
+so that every OTA device lies between them while Ci1, the sampling network and the CMFB stay outside.
+The decimator's chop output follows + - - + from the first accumulated bit of each conversion. The
+second accumulator weighs cycle k by N - 1 - k, and that sequence makes the weighted sum of a constant
+OTA offset zero whenever N is a multiple of 4, and at most one cycle's weight otherwise. The chopper
+state and the reset change only early in phi1, after phi2 has fallen and before phi2d rises, from
+latches inside integrator1, so no flip lands inside an integration. Sigma-delta mode is not chopped.
+
 The analog blocks are hand-written ngspice subcircuits on kit transistors and cap_mim_m3_1 capacitors.
 The decimator is synthesisable SystemVerilog.
 
@@ -51,8 +60,8 @@ The decimator is synthesisable SystemVerilog.
    * - bootswitch
      - clock-bootstrapped NMOS input switch, one per side, sampling onto Cs1 on phi1d
    * - integrator1
-     - folded-cascode OTA with switched-capacitor common-mode feedback, Cs1, Cd1 and Ci1 (5 pF per
-       side), DAC switches, reset switches
+     - folded-cascode OTA with switched-capacitor common-mode feedback, input and output choppers
+       with their latches, Cs1, Cd1 and Ci1 (5 pF per side), DAC switches, reset switches
    * - integrator2
      - the same topology at about a quarter of the current, Cs2 0.2 pF and Ci2 0.5 pF per side
    * - comparator
@@ -89,7 +98,11 @@ The analog core is the subcircuit modulator in cells/modulator.spice.
      - 5.12 MHz, 50 % duty
    * - rst
      - input
-     - integrator reset from the decimator, one clock period before each incremental conversion
+     - integrator reset from the decimator, one clock period before each incremental conversion,
+       latched in phi1
+   * - chop
+     - input
+     - first OTA's chopper state from the decimator, 0 straight, latched some 10 to 32 ns into phi1
    * - dp, dn
      - output
      - comparator decision, v = +1 when dp is high
@@ -108,6 +121,9 @@ The decimator is the module decimator in rtl/decimator.sv.
    * - mode
      - input
      - 0 sigma-delta, 1 incremental
+   * - chop_en
+     - input
+     - 1 chops the first OTA in incremental mode
    * - conv_len[9:0]
      - input
      - incremental conversion length N, 2 to 1023 cycles
@@ -123,6 +139,10 @@ The decimator is the module decimator in rtl/decimator.sv.
    * - rst
      - output
      - integrator reset for the analog core
+   * - chop
+     - output
+     - chopper state for the analog core, registered on the rising edge of clk, 0 during rst, in
+       sigma-delta mode and with chop_en low, else + - - + from the first accumulated bit (1 is -)
 
 Timing
 ------

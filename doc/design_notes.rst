@@ -494,3 +494,27 @@ Settling bench warm-up (failed)
    1.05 % and its error from 2.4e-4 to 4.0e-5 %, so the state at release was not the same and the
    bench keeps ten. KLU there took 50 s against 57 s and moved the error to 2.6e-4 %. It saves about
    half a minute in CI and is not taken.
+
+Offset bench step with the chopped cycles
+   The chopped offset bench runs 21 periods, and there a 2 ns step in place of 1 ns moved no sample's
+   unchopped offset or chopped residual by more than 4 uV over 30 samples at tt, ss_cold and ff_cold
+   (signoff sim, extracted cell). The 30 samples at tt took 588 s of CPU against 666 s, so the bench
+   takes 2 ns. A 4 ns step saved nothing more. reltol 1e-3 in the deck took 12 s a run against 19 s,
+   but moved the chopped residual by up to 0.12 mV at ss_cold, and is not taken.
+
+Start-up run stopped once settled
+   The start-up bench stops at the first of its checks at 4.5, 6 and 7.5 us at which both common
+   modes have stayed within 10 mV for 2 us, the rule by which it reads a settling time, and runs to
+   8 us otherwise. At the four corners the settling times equal those of the 8 us runs of the last
+   CI run (0.862 and 0.765 us at tt, 2.230 and 1.937 us at ss_cold), and the runs stopped at 4.5 us,
+   or 6 us at ss_cold. The four corners took 433 s of CPU side by side. The whole-circuit tolerances
+   as well cut that to 180 s, but moved the settling times by up to two samples (0.862 to 0.667 us
+   at tt), so they are not taken. integrator2's supply current is now the mean of the last 10 periods,
+   which lie inside the settled 2 us.
+
+First amplifier fault on the drawn cell's own bench
+   The cascode bias diode fault (tests/faults/ota1_cascode_bias_diode.patch) was caught by the model
+   bench's INL at four corners, after a fresh extraction. The drawn integrator1's own settling row
+   catches it with errors of 29.5 to 73.7 % at every corner against 0.05 % (signoff sim of int1_step
+   on a patched copy), in a bench that takes about 10 s a corner, so the fault now runs in
+   signoff/integrator1.toml.
