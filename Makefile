@@ -98,7 +98,9 @@ PLOTS := int1_settle ota1_loop ota2_loop sd_sndr sd_spectrum inc512_inl integrat
 .PHONY: plots power-by-block results-table
 plots: rtl extract
 	@python="$(PLOT_PYTHON)"; test -n "$$python" || { echo "plots: neither $(PYTHON_EXE) nor python3 has matplotlib"; exit 1; }
-	$(SIGNOFF) sim -j 1 $(CONFIG) int1_settle --corner tt --out build/signoff/plots_int1_settle
+	@# int1_flip_settling is missed (signoff/pending), so the run exits 1; settle_png.py fails on a
+	@# run that printed no figures
+	$(SIGNOFF) sim -j 1 $(CONFIG) int1_settle --corner tt --out build/signoff/plots_int1_settle || true
 	$(PLOT_PYTHON) doc/plots/settle_png.py build/signoff/plots_int1_settle doc/plots/int1_settle.png
 	$(SIGNOFF) sim -j 1 $(CONFIG) ota1_loop --corner tt --out build/signoff/plots_ota1_loop
 	$(PLOT_PYTHON) doc/plots/loop_png.py build/signoff/plots_ota1_loop/spec/ota1_loop/tt/ota1_loop_phi2.txt \

@@ -199,15 +199,50 @@ sign-off run of this revision in a fresh clone (``.ci/run``, which runs
 runs at both ends of supply and temperature, the tt column gives the range over those points and the
 worst names its point. The source column says whether a figure comes from the model, the schematic
 or the extracted layout, and the bench column names the bench of that run that made it. The model's
-OTA noise terms are estimates from .noise, since ngspice has no periodic noise analysis. The only row
-missed is the bootstrapped switch's largest device voltage, listed in signoff/pending with its
-attempts. The stretch SNDR row is missed at tt and ss_hot and gates nothing.
+OTA noise terms are estimates from .noise, since ngspice has no periodic noise analysis. Three rows
+are missed, each listed in signoff/pending with its attempts: the bootstrapped switch's largest
+device voltage, the chopped residual and the error of the phi1 in which the choppers flip. Both goals
+are missed too: the incremental error plus the unchopped offset's bound reads 6.278 mV against 6 mV,
+and plus the chopped residual's bound 1.154 mV against 1 mV. The stretch SNDR row is missed at every
+corner and gates nothing.
 
 .. include:: results_table.rst
 
+Incremental mode is chopped. The table gives, per corner, the first integrator's unchopped offset
+and chopped residual (mean plus and minus 3 sigma of the same 30 mismatch samples of int1_offset, one
+transient each, extracted cell) and the chopped incremental error at +0.4 V over 128 cycles (the
+incremental bench, whole circuit with the extracted integrator1), from the same sign-off run. The
+corners reuse the same 30 seeds, so they are one draw of devices seen at four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (mV)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - unchopped offset, 3-sigma bounds
+     - -4.664, +5.803
+     - -4.686, +5.749
+     - -4.631, +5.725
+     - -4.652, +5.822
+   * - chopped residual, 3-sigma bounds
+     - -0.505, -0.249
+     - -0.499, -0.161
+     - -0.698, +0.144
+     - -0.628, -0.307
+   * - chopped incremental error at +0.4 V, result less input
+     - -0.148 (word 2600)
+     - -0.148 (word 2600)
+     - -0.148 (word 2600)
+     - -0.455 (word 2598)
+
 The model's block parameters at each corner, copied from the parameters.json that the same run's
 model bench wrote at each corner (schematic amplifiers held in phi2, the comparator and clock
-generator from the cell netlist):
+generator from the cell netlist, the first integrator's offsets from the offset bench on the
+extracted cell without mismatch). The unity-gain frequency is the DC gain times the -3 dB frequency,
+and the feedback factor includes the pair's input capacitance:
 
 .. list-table::
    :header-rows: 1
@@ -223,40 +258,50 @@ generator from the cell netlist):
      - 78.97
      - 77.69
    * - OTA1 unity-gain frequency (MHz)
-     - 103.3
-     - 80.84
-     - 121.9
-     - 135.2
+     - 100.7
+     - 75.46
+     - 114.6
+     - 139.9
    * - OTA1 feedback factor
-     - 0.6873
-     - 0.6874
-     - 0.6873
-     - 0.6872
+     - 0.5819
+     - 0.5868
+     - 0.5745
+     - 0.5735
    * - OTA1 slew rising (V/us)
-     - 26.25
-     - 21.89
-     - 22.72
-     - 30.6
+     - 23.39
+     - 18.98
+     - 20.24
+     - 26.91
    * - OTA1 slew falling (V/us)
-     - 25.8
-     - 20.64
-     - 24.46
-     - 31.27
+     - 23.82
+     - 18.49
+     - 22.33
+     - 29.21
    * - OTA1 swing, differential (V)
      - 0.8413
      - 0.6135
-     - 0.8733
+     - 0.8734
      - 1.045
    * - OTA1 white noise (nV/rtHz)
-     - 9.781
-     - 12.23
-     - 7.405
-     - 7.791
+     - 9.848
+     - 12.31
+     - 7.456
+     - 7.846
    * - OTA1 flicker at 1 kHz (nV/rtHz)
-     - 66.71
-     - 69.04
-     - 57.84
-     - 60.61
+     - 67.17
+     - 69.5
+     - 58.24
+     - 61.03
+   * - first integrator offset without mismatch, unchopped (mV)
+     - 0.02651
+     - -0.007517
+     - 0.01149
+     - 0.04773
+   * - first integrator chopped residual without mismatch (mV)
+     - -0.3813
+     - -0.3434
+     - -0.3287
+     - -0.4659
    * - OTA2 loaded DC gain (dB)
      - 62.46
      - 59.57
@@ -264,14 +309,14 @@ generator from the cell netlist):
      - 62.89
    * - OTA2 unity-gain frequency (MHz)
      - 102
-     - 81.15
-     - 162.2
-     - 130.8
+     - 76.19
+     - 101.1
+     - 132.2
    * - OTA2 feedback factor
-     - 0.683
-     - 0.6858
-     - 0.6892
-     - 0.6794
+     - 0.6345
+     - 0.6323
+     - 0.6445
+     - 0.6329
    * - OTA2 slew rising (V/us)
      - 29.63
      - 20.7
@@ -315,15 +360,16 @@ Curves
 
    First integrator settling at tt, from its extracted layout with the other blocks schematic
    (``signoff sim signoff/alster.toml int1_settle --corner tt --out build/signoff/plots_int1_settle``).
-   x1 steps by 0.5 V differential in one long integration phase. The lower panel is the error against
+   x1 steps by 0.5 V differential in one long integration phase, after the phi1 in which both
+   choppers flip with x1 at 0.5 V. The lower panel is the error against
    the final value, with the 0.05 % limit dashed.
 
 .. figure:: plots/ota1_loop.png
 
    First OTA differential loop gain in the phi2 network, schematic, tt
    (``signoff sim signoff/alster.toml ota1_loop --corner tt --out build/signoff/plots_ota1_loop``).
-   The row's figure is the smallest margin of the phi1, early phi1 and phi2 networks, 70.5 deg in
-   early phi1 at tt.
+   The row's figure is the smallest margin of the phi1, early phi1 and phi2 networks, 71.7 deg in
+   early phi1 at tt, with both choppers in the network, held straight.
 
 .. figure:: plots/ota2_loop.png
 
@@ -361,7 +407,7 @@ Power by block
 
 ``make power-by-block`` runs the whole circuit in sigma-delta mode at -0.25 V, tt, with integrator1
 from its extracted layout and the other blocks schematic, and each block fed from its own 0 V source
-off vdd (benches/power_by_block.sp, recorded in doc/runs/power_by_block.txt). The averages are taken
+off vdd (benches/power_by_block.sp, recorded in doc/runs/power_by_block.txt, this revision). The averages are taken
 over 20 clock periods after 12 periods of warm-up. Each integrator's figure includes its 10 uA bias
 current.
 
@@ -373,17 +419,17 @@ current.
      - Power at 1.8 V (uW)
      - Share
    * - integrator1
-     - 338.4
-     - 609.2
+     - 341.3
+     - 614.3
      - 74.5 %
    * - integrator2
      - 83.7
      - 150.6
-     - 18.4 %
+     - 18.3 %
    * - clockgen
-     - 19.8
-     - 35.6
-     - 4.4 %
+     - 20.7
+     - 37.3
+     - 4.5 %
    * - comparator
      - 10.0
      - 18.0
@@ -392,20 +438,22 @@ current.
      - 2.3
      - 4.1
      - 0.5 %
-   * - reset buffer
-     - 0.0005
-     - 0.001
+   * - reset and chop buffers
+     - 0.0009
+     - 0.002
      - 0.0 %
    * - total
-     - 454.1
-     - 817.4
+     - 457.9
+     - 824.2
      -
 
-The total equals the supply's own current in the same run and is within 0.1 % of the sd_mode bench's
-0.817 mW, the supply power row's figure over the last 256 cycles of a 392-cycle run.
+The total equals the supply's own current in the same run and is within 0.01 % of the sd_mode bench's
+0.824 mW, the supply power row's figure over the last 256 cycles of a 392-cycle run. In sigma-delta
+mode the choppers stay straight, while their latches still switch with phi1, inside integrator1's
+figure.
 
 Area
 ----
 
-Only integrator1 is drawn. It measures about 168 by 276 um (45,225 um2). The other blocks have no
-layout, so the area of the whole core is not known.
+Only integrator1 is drawn. It measures about 165 by 348 um (57,571 um2, signoff/integrator1.toml).
+The other blocks have no layout, so the area of the whole core is not known.

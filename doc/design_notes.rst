@@ -518,3 +518,13 @@ First amplifier fault on the drawn cell's own bench
    catches it with errors of 29.5 to 73.7 % at every corner against 0.05 % (signoff sim of int1_step
    on a patched copy), in a bench that takes about 10 s a corner, so the fault now runs in
    signoff/integrator1.toml.
+
+Whole-circuit tolerances
+   The whole-circuit decks (incremental, sigma-delta, agreement, power by block) take reltol 1e-3,
+   abstol 1e-10, vntol 1e-5 and chgtol 1e-13 with KLU, in benches/whole_circuit.inc, in place of
+   signoff's reltol 1e-4. The incremental run at tt took 4 min 43 s of CPU against 8 min 44 s and
+   the sigma-delta run 16 min 8 s against 27 min 26 s (signoff sim, one at a time, while the
+   choppers were being built). The incremental word stayed 2602 at tt and moved from 2598 to 2600
+   at ss_cold, the sigma-delta DC error moved from 0.043 to 0.007 mV and the supply power stayed
+   0.824 mW. The 128-cycle words come in steps of two counts, so the move at ss_cold is one step
+   (0.154 mV), and both figures lie far inside their limits, so the cut is taken.

@@ -29,8 +29,8 @@ First review
        b1u 0.2, b1v 0.25, b2 0.4, a1 10, a2 12.5. The ideal loop then keeps x1 within 0.46 V and x2
        within 0.58 V.
      - incremental bench prints x1 and x2 peaks at every corner. ``make incremental-full-scale``
-       runs +0.95 V outside CI. inc512_inl over 1025 levels spanning full scale (model bench), 0.53
-       to 0.67 LSB in the fresh-clone CI run of this revision.
+       runs +0.95 V outside CI. inc512_inl over 1025 levels spanning full scale (model bench), 0.41
+       to 0.49 LSB chopped in the fresh-clone CI run of the chopped revision.
    * - R2
      - Phase margin taken only in the integrating phase. In phi1 and rst the feedback factor over the
        load is 1.5 to 2 times higher, and 55 deg in phi2 became 41 to 47 deg.
@@ -340,7 +340,9 @@ Review of the drawn integrator1 and the model
      - moderate
      - Reset now ties the summing nodes to vcmi, so they start at their level. The layout balances
        the two sides: botp and botn 209.3 fF each, sump 460.1 and sumn 461.3 fF (extraction of this
-       revision).
+       revision). Without mismatch at tt the unchopped offset reads -0.038 mV on the schematic and
+       +0.027 mV on the extracted cell (signoff sim of int1_offset with no samples). The 0.065 mV
+       between them is not traced.
      - int1_offset, the no-mismatch runs in the README
    * - C17
      - The means of schematic and extracted offsets differ by their draws, and the four corners are

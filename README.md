@@ -12,7 +12,7 @@ input is fed forward to the quantizer, so the integrators carry mostly quantizat
                      │   vrefp, vrefn ─ Cd1 ─► integrator1 ── x1 ──► integrator2 ── x2
                      │                  ▲  ▲       │  x1[n+1] = x1 + 0.2 u − 0.25 v     │
                      │              dp, dn │       │  x2[n+1] = x2 + 0.4 x1             │
-                     │                  │  └── rst ◄─────────────────────┐             │
+                     │                  │  └── rst, chop ◄───────────────┐             │
                      └────────────► comparator: sign(u + 10 x1 + 12.5 x2) ◄────────────┘
                                         │ dp (v)                         │
                                         ▼                                │
@@ -96,22 +96,36 @@ area.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Incremental error, 128 cycles at +0.4 V | at most 6 mV | 0.160 | 0.468 | 0.160 | 0.468 | incremental (whole circuit, extracted integrator1) |
-| First integrator offset, mean plus or minus 3 sigma of 30 samples | within 6 mV | -2.85, +4.18 | -2.85, +4.12 | -2.85, +4.09 | -2.85, +4.21 | int1_offset (extracted) |
-| Incremental error plus 3-sigma offset (goal) | at most 6 mV | 4.68 at the worst corner | | | | incremental, int1_offset |
-| Sigma-delta DC error, third sinc3 word at -0.25 V | at most 6 mV | 0.068 | | | | sd_mode (whole circuit, extracted integrator1) |
-| Supply power, sigma-delta mode | at most 2.0 mW | 0.817 | | | | sd_mode (whole circuit, extracted integrator1) |
-| First integrator settling error at 85 ns | at most 0.05 % | 2.4e-4 | 5.9e-4 | 6.0e-5 | 1.4e-4 | int1_settle (extracted) |
-| First OTA loop phase margin | at least 55 deg | 70.5 | 68.8 | 63.6 | 66.0 | ota1_loop (schematic) |
-| First OTA CMFB phase margin | at least 55 deg | 72.0 | 69.4 | 72.5 | 71.2 | ota1_loop (schematic) |
+| Incremental error, 128 cycles at +0.4 V, chopped | at most 6 mV | 0.148 | 0.148 | 0.148 | 0.455 | incremental (whole circuit, extracted integrator1) |
+| First integrator offset, unchopped, mean plus or minus 3 sigma of 30 samples | within 6 mV | -4.66, +5.80 | -4.69, +5.75 | -4.63, +5.73 | -4.65, +5.82 | int1_offset (extracted) |
+| Chopped residual of the same samples (project row) | within 0.2 mV | -0.51, -0.25 (missed) | -0.50, -0.16 (missed) | -0.70, +0.14 (missed) | -0.63, -0.31 (missed) | int1_offset (extracted) |
+| Incremental error plus 3-sigma unchopped offset (goal) | at most 6 mV | 6.28 at the worst corner (missed) | | | | incremental, int1_offset |
+| Incremental error plus 3-sigma chopped residual (project goal) | at most 1 mV | 1.15 at the worst corner (missed) | | | | incremental, int1_offset |
+| Sigma-delta DC error, third sinc3 word at -0.25 V | at most 6 mV | 0.007 | | | | sd_mode (whole circuit, extracted integrator1) |
+| Supply power, sigma-delta mode | at most 2.0 mW | 0.824 | | | | sd_mode (whole circuit, extracted integrator1) |
+| First integrator settling error at 85 ns | at most 0.05 % | 8.9e-4 | 2.4e-3 | 9.4e-4 | 9.1e-4 | int1_settle (extracted) |
+| First integrator error in the phi1 of a chopper flip (project row) | at most 0.05 % | 0.087 (missed) | 0.092 (missed) | 0.061 (missed) | 0.100 (missed) | int1_settle (extracted) |
+| First OTA loop phase margin | at least 55 deg | 71.7 | 70.2 | 64.2 | 68.0 | ota1_loop (schematic) |
+| First OTA CMFB phase margin | at least 55 deg | 73.0 | 73.7 | 69.9 | 71.9 | ota1_loop (schematic) |
 | Second OTA loop phase margin | at least 55 deg | 83.7 | 84.5 | 87.9 | 83.0 | ota2_loop |
 | Second OTA CMFB phase margin | at least 55 deg | 70.8 | 71.1 | 72.5 | 71.4 | ota2_loop |
-| First integrator common-mode start-up | at most 5 us | 0.86 | 0.67 | 2.23 | 1.06 | startup (extracted integrator1) |
+| First integrator common-mode start-up | at most 5 us | 0.86 | 0.37 | 2.23 | 1.06 | startup (extracted integrator1) |
 | Second integrator common-mode start-up | at most 5 us | 0.76 | 0.76 | 1.94 | 0.76 | startup |
-| Peak SNDR, sigma-delta mode (model) | at least 78 dB | 83.64 | 82.84 | 84.20 | 84.16 | model (model, OTA noise estimated) |
-| Peak SNDR, stretch (model) | at least 84 dB | 83.64 (missed) | 82.84 (missed) | 84.20 | 84.16 | model, gates nothing |
-| INL, 512 cycles, best-fit (model) | within 2 LSB | 0.53 | 0.67 | 0.53 | 0.53 | model (model, noise included) |
-| Model against transistors at +0.4 V | within 1 mV | 0.31 | 0.62 | 0.31 | 0.62 | agreement (whole circuit, extracted integrator1, and model) |
+| Peak SNDR, sigma-delta mode (model) | at least 78 dB | 83.58 | 82.94 | 83.97 | 83.92 | model (model, OTA noise estimated) |
+| Peak SNDR, stretch (model) | at least 84 dB | 83.58 (missed) | 82.94 (missed) | 83.97 (missed) | 83.92 (missed) | model, gates nothing |
+| INL, 512 cycles, best-fit, chopped (model) | within 2 LSB | 0.46 | 0.49 | 0.43 | 0.41 | model (model, noise included) |
+| Model against transistors at +0.4 V, chopped | within 1 mV | 0.31 | 0.31 | 0.31 | 0.00 | agreement (whole circuit, extracted integrator1, and model) |
+
+The offset rows come from one transient per sample: four periods of reset, eight unchopped cycles,
+then eight chopped ones. The unchopped offset is x1's drift over the eight unchopped cycles referred
+to the input. The chopped residual is the drift over the chopped cycles plus the reset release's
+charge step weighted as a 128-cycle conversion weighs it. Two cautions apply to the 30-sample
+figures. signoff draws the same 30 seeds at every corner, so the four corners are one draw of
+devices seen four times, which is why the bounds barely move between corners. And each device's
+draw follows its place in the netlist, which Magic orders differently from the schematic, so the
+means of the schematic and of the extracted cell differ by more than the layout does. The views
+are compared without mismatch instead (below). The goals and the chopped rows are listed in
+`signoff/pending` with their attempts.
 
 The loop benches hold each OTA in phi1 with its loads, in early phi1 before the summer and Cs2
 connect, in phi2 without the summer, and in reset, and print the smallest margin. ota1_loop probes
@@ -121,29 +135,43 @@ as a check of the drawn OTA's margin.
 The model bench simulates each amplifier held in phi2 with its network (gain, unity-gain frequency,
 feedback factor, swing and .noise densities, schematic, since the probes sit inside the cell), its
 slew rate in a step, and the comparator's threshold and the integration window with the clock
-generator, then runs the model (model/README.md). The peak SNDR is the highest of 16 amplitudes up to
-0 dBFS, at -2 dBFS at ss_hot. In the agreement runs the transistors give word 2602 at tt and ss_cold
-and 2604 at ss_hot and ff_cold, the model 2600 at every corner. At tt and five other DC inputs from
--0.9 to +0.8 V (`make agreement-inputs`, doc/runs/agreement_inputs_tt.txt, this revision) model and
-transistors differ by 0 to 0.31 mV.
+generator, then runs the model (model/README.md). It takes the first integrator's offset and chopped
+residual from the offset bench on the extracted cell without mismatch, and the model carries the
+chop sequence, the offset with its sign each cycle and the release term. The peak SNDR is the
+highest of 16 amplitudes up to 0 dBFS, at -1 dBFS at tt and -1.5 dBFS at the other corners. The INL
+row is chopped. Unchopped, the model's 512-cycle INL reads 0.61, 0.62, 0.47 and 0.48 LSB at tt,
+ss_hot, ss_cold and ff_cold. In the chopped agreement runs the transistors give word 2600 at tt,
+ss_hot and ss_cold and 2598 at ff_cold, the model 2598 at every corner (one word is 0.154 mV at 128
+cycles). The agreement at five other DC inputs from -0.9 to +0.8 V (`make agreement-inputs`,
+doc/runs/agreement_inputs_tt.txt) was run on the revision before chopping, unchopped, where model and
+transistors differed by 0 to 0.31 mV at tt. It was not run again on this revision.
 
-Extraction moves these figures against integrator1's schematic (the same benches with `--schematic`,
-or by hand where named):
+At +0.4 V and tt the transistors once erred positive in every conversion, two to five words above
+the model. On this revision, with the extracted integrator1, the chopped conversion gives word 2600
+(-0.148 mV) and the same conversion unchopped (`signoff sim signoff/alster.toml incremental --corner
+tt --at chop_en=0`, run by hand) gives 2602 (+0.160 mV), against 2600.96 for an exact converter. x1
+after the reset cycle reads -1.31 mV in both, now below zero, since reset ties the summing nodes to
+vcmi. Without mismatch the cell's unchopped offset is +0.027 mV at the input, which chopping cancels,
+and its chopped residual -0.381 mV, which chopping leaves. So at +0.4 V and tt the positive error is
+gone when chopped, and unchopped it stays within the converter's one-word step.
+
+Extraction moves these figures against integrator1's schematic (the same benches with `--schematic`
+on this revision, or `--samples 0` for the runs without mismatch, at tt):
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| int1_settle error, tt, ss_hot, ss_cold, ff_cold | 4.8e-4, 8.0e-5, 2.4e-4, 2.4e-4 % | 2.4e-4, 5.9e-4, 6.0e-5, 1.4e-4 % |
-| int1_settle overshoot, tt, ss_hot, ss_cold, ff_cold | 4.1, 0.0, 3.6, 8.7 % | 4.9, 0.0, 4.9, 9.9 % |
-| Incremental word at +0.4 V, tt | 2602 (0.160 mV) | 2602 (0.160 mV) |
-| Largest x1 at +0.4 V, tt | 0.410 V | 0.393 V |
-| x1 after the reset cycle, tt | 0.015 mV | 0.42 mV |
-| int1_offset worst 3-sigma bound | -3.42 mV (previous revision's CI run) | +4.21 mV |
+| int1_settle error, tt, ss_hot, ss_cold, ff_cold | 6.3e-5, 2.2e-4, 1.8e-4, 5.9e-4 % | 8.9e-4, 2.4e-3, 9.4e-4, 9.1e-4 % |
+| int1_settle error in the flip's phi1, same corners | 0.026, 0.035, 0.012, 0.026 % | 0.087, 0.092, 0.061, 0.100 % |
+| int1_settle overshoot, same corners | 1.4, 0.0, 1.7, 7.1 % | 2.8, 0.0, 3.3, 8.3 % |
+| int1_offset without mismatch, unchopped | -0.038 mV | +0.027 mV |
+| int1_offset without mismatch, chopped residual | -0.035 mV | -0.381 mV |
+| int1_offset without mismatch, reset release step on x1 | +0.013 mV | -1.043 mV |
 
-The schematic settling figures are from `signoff sim signoff/alster.toml int1_settle --schematic` on
-this revision. The incremental word and the x1 figures at tt compare a pair of runs by hand, on the
-schematic and on the extracted cell, made with the clock generator and comparator of the previous
-revision; the extracted figures of this revision's CI run agree with that pair. The offset's draws differ because the merged netlist draws one mismatch value a device, as the
-schematic does, where Magic's netlist would draw one a finger.
+The extracted cell's chopped residual and flip error lie almost wholly in the layout: the extracted
+netlist couples the crossed output node onto gp with 1.47 fF against 0.002 fF from op to gn, and the
+crossed input-chopper gate onto gp with 1.24 fF against 0.69 fF onto gn, so each flip moves charge
+between the summing nodes. That wiring is not yet balanced. The 0.065 mV between the views'
+unchopped offsets is not traced.
 
 The drawn integrator1 alone (signoff/integrator1.toml, extracted) has no DRC error in KLayout or
 Magic, matches its schematic in LVS, and meets int1_step_settling at every corner with phases from
@@ -164,31 +192,36 @@ figures, and the incremental rows come from the whole circuit with the extracted
 | Comparator decision time | at most 8 ns | 0.64 | 0.94 | 2.55 | 0.42 | comparator |
 | Comparator nets past the rails | at most 0.1 V | | 0.081 at 125 C, 1.98 V | | | comparator, 12 points |
 | Bootstrapped switch, largest device voltage | at most 1.98 V | | 2.038 at -40 C, 1.98 V (missed) | | | bootswitch, 6 of 12 points missed |
-| Bootstrapped switch, sampled value error | at most 0.05 mV | | | | 0.047 at 125 C, 1.62 V | bootswitch, 12 points |
+| Bootstrapped switch, sampled value error | at most 0.05 mV | | | | 0.0031 at 125 C, 1.62 V | bootswitch, 12 points |
 | phi1d falling to phi2 rising | at least 0.8 ns | | | | 1.91 at -40 C, 1.98 V | bootswitch, 12 points |
 | Switch gate above its source as phi2 rises | at most 0.35 V | | | | -0.238 at -40 C, 1.98 V | bootswitch, 12 points |
 | Input dip at turn-off | at most 25 mV | | | | 20.4 at -40 C, 1.98 V | bootswitch, 12 points |
-| x1 preset before the reset cycle | at least 0.4 V | 0.440 | 0.439 | 0.441 | 0.440 | incremental |
+| x1 preset before the reset cycle | at least 0.4 V | 0.440 | 0.439 | 0.442 | 0.439 | incremental |
 | x2 preset before the reset cycle | at most -0.5 V | -0.548 | -0.548 | -0.550 | -0.546 | incremental |
-| x1 after the reset cycle | within 5 mV | 0.42 | 0.59 | 0.13 | 0.68 | incremental |
-| x2 after the reset cycle | within 5 mV | 0.0007 | 0.0004 | 0.0002 | -0.0016 | incremental |
-| Largest x1 at +0.4 V | at most 0.46 V | 0.393 | 0.365 | 0.369 | 0.365 | incremental |
-| Largest x2 at +0.4 V | at most 0.57 V | 0.199 | 0.164 | 0.154 | 0.168 | incremental |
+| x1 after the reset cycle | within 5 mV | -1.31 | -1.08 | -1.13 | -1.62 | incremental |
+| x2 after the reset cycle | within 5 mV | 0.008 | 0.001 | 0.0003 | 0.002 | incremental |
+| Largest x1 at +0.4 V | at most 0.46 V | 0.377 | 0.387 | 0.377 | 0.375 | incremental |
+| Largest x2 at +0.4 V | at most 0.57 V | 0.180 | 0.189 | 0.186 | 0.181 | incremental |
 
 The decimator passes its self-checking bench in Icarus with no mismatch and no unknown output after
 reset (logic), and goes through the stock OpenROAD flow on sky130_fd_sc_hd with positive slack at slow
-and fast and no routing violation (flow). The planted decimator, integrator2 and first-amplifier
-faults are caught. The last, a cascode bias diode ten times too wide in the schematic and the layout,
-takes the model's INL at 512 cycles to 6.5 LSB at ss_hot (run by hand on a patched copy).
+and fast and no routing violation (flow), with setup slack 7.87 and 9.09 ns and hold slack 0.815 and
+0.081 ns at slow and fast. The planted decimator faults (an accumulator not cleared, a chop sequence
+one cycle late), the integrator2 refresh fault and the first-amplifier fault are caught. The last, a
+cascode bias diode ten times too wide in the schematic and the layout, runs in
+signoff/integrator1.toml, where the drawn cell's settling row reads 29.5 to 73.7 % against 0.05 %
+(signoff sim of int1_step on a patched copy). On the revision before chopping it took the model's
+INL at 512 cycles to 6.5 LSB at ss_hot (run by hand on a patched copy).
 
 The first OTA's loop with x1 held at +-0.46 V (`make loop-at-swing`, doc/runs/ota1_loop_at_swing.txt,
-schematic, previous revision) keeps at least 66.3 deg of differential and 70.1 deg of common-mode
+schematic, a revision before chopping) keeps at least 66.3 deg of differential and 70.1 deg of common-mode
 margin at every corner. At the crossings of the specification's ranges (`make crossings`,
-doc/runs/crossings.txt, this revision, integrator1 extracted) every row of the seven block benches
+doc/runs/crossings.txt, a revision before chopping, integrator1 extracted) every row of the seven block benches
 holds except the bootstrapped switch's stress, 2.072 V at ss with fast passives, -40 C and 1.98 V; that
-run predates the shorter steps of the comparator, switch and start-up benches. An
-incremental conversion at +0.95 V, outside CI (`make incremental-full-scale`, schematic, tt, previous
-revision), gave 949.8 mV, an error of 0.20 mV.
+run predates the shorter steps of the comparator, switch and start-up benches. None of the three
+was run again with the choppers. An incremental conversion at +0.95 V, outside CI (`make
+incremental-full-scale`, schematic, tt, a revision before chopping, unchopped), gave 949.8 mV, an
+error of 0.20 mV.
 
 Rows not met, rows not built yet and everything else still open are listed in `signoff/pending`,
 which CI prints.
@@ -244,13 +277,20 @@ run's values.
 
 ## Run time
 
-The whole `.ci/run` in a fresh clone with an empty HOME took 33 min of wall time and 159 min of CPU
-time (157.8 min user, 1.5 min system, as `.ci/run` prints them) on an 8-core machine of this project,
-within the 180 min of CPU that lets a 2-core machine finish inside CI's 120 min. A run of the
-revision before, whose figures were the same in every row, took 31 and 148 min. The model and
-agreement benches run on one thread and took 64 to 75 s and 431 to 502 s of wall time a corner, as
-their runs print it, about 5 and 31 min in all, and signoff's fault check, which reruns the three
-circuit and logic faults' rows, took 290 s. The offset bench's 1 ns step, the 100 ps
-steps of the comparator and bootstrapped-switch benches and the 8 us start-up run with KLU
-(doc/design_notes.rst, Bench run time) made room for them: the previous fresh-clone run, without the
-model, the agreement and the new fault, took 180 min of CPU and 37 min of wall time.
+The whole `.ci/run` in a fresh clone with an empty HOME took 29.4 min of wall time and 161 min of CPU
+time (159.4 min user, 1.4 min system, as `.ci/run` prints them) on an 8-core machine of this
+project, within the 170 min of CPU that lets a 2-core machine finish inside CI's 120 min. The model
+and agreement benches run on one thread and took 78 to 97 s and 355 to 591 s of wall time a corner,
+as their runs print it. signoff's fault check took 342 s in signoff/alster.toml and 38 s in
+signoff/integrator1.toml. The offset bench's 30 samples at four corners took about 37 min of the
+CPU, the incremental runs 22 min and the sigma-delta run 13 min (run folders' times).
+
+A fresh-clone run of the revision before, with the choppers in every bench but the start-up run
+at a fixed 8 us, the offset bench at a 1 ns step and the first amplifier's fault on the model bench,
+took 42.9 min of wall time and 237 min of CPU. Those three changes (doc/design_notes.rst, Bench run
+time) moved no figure of a row. They account for about 25 min of CPU. The rest of the difference is
+the machine: every bench, changed or not, took 20 to 30 % longer in that run (the comparator 738 s
+against 581 s, the incremental runs 1899 s against 1329 s), so the same work can take over 170 min
+of CPU on a slower day. The whole-circuit tolerances (reltol 1e-3 and looser absolute tolerances
+with KLU) had halved each whole-circuit run before that, with the word unchanged at tt and 2 counts
+higher at ss_cold, 2600 against 2598 (doc/design_notes.rst, Bench run time).

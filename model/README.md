@@ -190,7 +190,11 @@ schematics, integrator1 with its choppers, parameters from the corner's block si
 | ota1_ugf_mhz | 100.7 | 75.5 | 114.6 | 139.9 |
 | ota2_ugf_mhz | 102.0 | 76.2 | 101.1 | 132.2 |
 
-The offsets have no mismatch, so both conversions give word 2600 at every corner. The noisy INL
+The offsets have no mismatch, so both conversions give word 2600 at every corner. In the
+fresh-clone CI run the model bench takes the offsets from the extracted cell (ota1_offset_mv +0.027,
+-0.008, +0.011 and +0.048, ota1_chopped_mv -0.381, -0.343, -0.329 and -0.466 at the four corners),
+and the model's 128-cycle word at +0.4 V reads 2598 chopped at every corner and 2602 unchopped
+except 2600 at ss_hot. The noisy INL
 moves by up to about 0.1 LSB with any small change of the loop (a 7 uV offset moved it by 0.06 LSB
 at ss_cold, run by hand on that corner's parameters), so at 512 cycles it does not tell chopped from
 unchopped. The offset bench adds about 15 s of CPU
