@@ -213,15 +213,15 @@ signoff/integrator1.toml, where the drawn cell's settling row reads 29.5 to 73.7
 (signoff sim of int1_step on a patched copy). On the revision before chopping it took the model's
 INL at 512 cycles to 6.5 LSB at ss_hot (run by hand on a patched copy).
 
-The first OTA's loop with x1 held at +-0.46 V (`make loop-at-swing`, doc/runs/ota1_loop_at_swing.txt,
-schematic, a revision before chopping) keeps at least 66.3 deg of differential and 70.1 deg of common-mode
-margin at every corner. At the crossings of the specification's ranges (`make crossings`,
-doc/runs/crossings.txt, a revision before chopping, integrator1 extracted) every row of the seven block benches
-holds except the bootstrapped switch's stress, 2.072 V at ss with fast passives, -40 C and 1.98 V; that
-run predates the shorter steps of the comparator, switch and start-up benches. None of the three
-was run again with the choppers. An incremental conversion at +0.95 V, outside CI (`make
-incremental-full-scale`, schematic, tt, a revision before chopping, unchopped), gave 949.8 mV, an
-error of 0.20 mV.
+The first OTA's loop with x1 held at +-0.46 V (`make loop-at-swing`,
+doc/runs/ota1_loop_at_swing.txt, schematic, a revision before chopping) keeps at least 66.3 deg of
+differential and 70.1 deg of common-mode margin at every corner. At the crossings of the
+specification's ranges (`make crossings`, doc/runs/crossings.txt, a revision before chopping,
+integrator1 extracted) every row of the seven block benches holds except the bootstrapped switch's
+stress, 2.072 V at ss with fast passives, -40 C and 1.98 V; that run predates the shorter steps of
+the comparator, switch and start-up benches. None of the three was run again with the choppers. An
+incremental conversion at +0.95 V, outside CI (`make incremental-full-scale`, schematic, tt, a
+revision before chopping, unchopped), gave 949.8 mV, an error of 0.20 mV.
 
 Rows not met, rows not built yet and everything else still open are listed in `signoff/pending`,
 which CI prints.
@@ -277,20 +277,27 @@ run's values.
 
 ## Run time
 
-The whole `.ci/run` in a fresh clone with an empty HOME took 29.4 min of wall time and 161 min of CPU
-time (159.4 min user, 1.4 min system, as `.ci/run` prints them) on an 8-core machine of this
-project, within the 170 min of CPU that lets a 2-core machine finish inside CI's 120 min. The model
-and agreement benches run on one thread and took 78 to 97 s and 355 to 591 s of wall time a corner,
-as their runs print it. signoff's fault check took 342 s in signoff/alster.toml and 38 s in
-signoff/integrator1.toml. The offset bench's 30 samples at four corners took about 37 min of the
-CPU, the incremental runs 22 min and the sigma-delta run 13 min (run folders' times).
+Two fresh-clone runs of `.ci/run` with an empty HOME, on an 8-core machine of this project, ran the
+same benches and gave the same figures in every row but differed in time:
 
-A fresh-clone run of the revision before, with the choppers in every bench but the start-up run
-at a fixed 8 us, the offset bench at a 1 ns step and the first amplifier's fault on the model bench,
-took 42.9 min of wall time and 237 min of CPU. Those three changes (doc/design_notes.rst, Bench run
-time) moved no figure of a row. They account for about 25 min of CPU. The rest of the difference is
-the machine: every bench, changed or not, took 20 to 30 % longer in that run (the comparator 738 s
-against 581 s, the incremental runs 1899 s against 1329 s), so the same work can take over 170 min
-of CPU on a slower day. The whole-circuit tolerances (reltol 1e-3 and looser absolute tolerances
-with KLU) had halved each whole-circuit run before that, with the word unchanged at tt and 2 counts
-higher at ss_cold, 2600 against 2598 (doc/design_notes.rst, Bench run time).
+| Run | Wall time | CPU time (user + system, as `.ci/run` prints them) | spec check | fault check |
+|---|---|---|---|---|
+| revision that took the three cuts below | 29.4 min | 161 min (159.4 + 1.4) | 1321 s | 342 s |
+| this revision, documents changed since | 42.5 min | 194 min (192.6 + 1.6) | 1668 s | 707 s |
+
+The second exceeds the 170 min of CPU that lets a 2-core machine finish inside CI's 120 min, and the
+40 min of wall time on 8 cores, so the budget is listed in `signoff/pending`. Every bench took longer
+in it, changed or not (the sigma-delta run 1103 s against 775 s, the agreement at ff_cold 757 s
+against 591 s), and the machine ran nothing else of this project meanwhile. In the faster run the
+model and agreement benches took 78 to 97 s and 355 to 591 s of wall time a corner, as their runs
+print it, and the offset bench's 30 samples at four corners about 37 min of the CPU, the incremental
+runs 22 min and the sigma-delta run 13 min (run folders' times).
+
+A fresh-clone run of the revision before those cuts took 42.9 min of wall time and 237 min of CPU.
+The start-up run stopped once both common modes have settled, the offset bench's 2 ns step and the
+first amplifier's fault moved onto the drawn cell's settling row (doc/design_notes.rst, Bench run
+time) moved no figure of a row and save about 25 min of CPU. The whole-circuit tolerances (reltol
+1e-3 and looser absolute tolerances with KLU) had halved each whole-circuit run before that, with
+the word unchanged at tt and 2 counts higher at ss_cold, 2600 against 2598 (doc/design_notes.rst,
+Bench run time). The agreement bench repeats the incremental bench's conversion at every corner,
+about 25 min of CPU that sharing one run between the two would save; that is not built.
