@@ -516,8 +516,8 @@ First amplifier fault on the drawn cell's own bench
    The cascode bias diode fault (tests/faults/ota1_cascode_bias_diode.patch) was caught by the model
    bench's INL at four corners, after a fresh extraction. The drawn integrator1's own settling row
    catches it with errors of 29.5 to 73.7 % at every corner against 0.05 % (signoff sim of int1_step
-   on a patched copy), in a bench that takes about 10 s a corner, so the fault now runs in
-   signoff/integrator1.toml.
+   on a patched copy), in a check whose two rows at four corners took 33 to 66 s in the fresh-clone
+   CI runs, so the fault now runs in signoff/integrator1.toml.
 
 Whole-circuit tolerances
    The whole-circuit decks (incremental, sigma-delta, agreement, power by block) take reltol 1e-3,
@@ -526,5 +526,5 @@ Whole-circuit tolerances
    the sigma-delta run 16 min 8 s against 27 min 26 s (signoff sim, one at a time, while the
    choppers were being built). The incremental word stayed 2602 at tt and moved from 2598 to 2600
    at ss_cold, the sigma-delta DC error moved from 0.043 to 0.007 mV and the supply power stayed
-   0.824 mW. The 128-cycle words come in steps of two counts, so the move at ss_cold is one step
-   (0.154 mV), and both figures lie far inside their limits, so the cut is taken.
+   0.824 mW. The move at ss_cold is two counts (0.308 mV at 128 cycles), and both figures lie far
+   inside their 6 mV limits, so the cut is taken.

@@ -141,10 +141,11 @@ chop sequence, the offset with its sign each cycle and the release term. The pea
 highest of 16 amplitudes up to 0 dBFS, at -1 dBFS at tt and -1.5 dBFS at the other corners. The INL
 row is chopped. Unchopped, the model's 512-cycle INL reads 0.61, 0.62, 0.47 and 0.48 LSB at tt,
 ss_hot, ss_cold and ff_cold. In the chopped agreement runs the transistors give word 2600 at tt,
-ss_hot and ss_cold and 2598 at ff_cold, the model 2598 at every corner (one word is 0.154 mV at 128
-cycles). The agreement at five other DC inputs from -0.9 to +0.8 V (`make agreement-inputs`,
-doc/runs/agreement_inputs_tt.txt) was run on the revision before chopping, unchopped, where model and
-transistors differed by 0 to 0.31 mV at tt. It was not run again on this revision.
+ss_hot and ss_cold and 2598 at ff_cold, the model 2598 at every corner (one count of the word is
+0.154 mV at 128 cycles). The agreement at five other DC inputs from -0.9 to +0.8 V (`make
+agreement-inputs`, doc/runs/agreement_inputs_tt.txt) was run on the revision before chopping,
+unchopped, where model and transistors differed by 0 to 0.31 mV at tt. It was not run again on this
+revision.
 
 At +0.4 V and tt the transistors once erred positive in every conversion, two to five words above
 the model. On this revision, with the extracted integrator1, the chopped conversion gives word 2600
@@ -153,7 +154,7 @@ tt --at chop_en=0`, run by hand) gives 2602 (+0.160 mV), against 2600.96 for an 
 after the reset cycle reads -1.31 mV in both, now below zero, since reset ties the summing nodes to
 vcmi. Without mismatch the cell's unchopped offset is +0.027 mV at the input, which chopping cancels,
 and its chopped residual -0.381 mV, which chopping leaves. So at +0.4 V and tt the positive error is
-gone when chopped, and unchopped it stays within the converter's one-word step.
+gone when chopped, and unchopped the result reads about one count (0.16 mV) above the exact value.
 
 Extraction moves these figures against integrator1's schematic (the same benches with `--schematic`
 on this revision, or `--samples 0` for the runs without mismatch, at tt):
